@@ -1,0 +1,23 @@
+#----------------------------------------------------------------------
+# __main__.py: command line
+#----------------------------------------------------------------------
+
+import argparse
+import sys
+
+from embrik import build
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="embrik", description="Builds cell views from YAML descriptions.")
+    commands = parser.add_subparsers(dest="command", required=True)
+    build_command = commands.add_parser("build", help="netlist and GDS of each description")
+    build_command.add_argument("descriptions", nargs="+")
+    arguments = parser.parse_args(argv)
+    if arguments.command == "build":
+        return build.main(arguments.descriptions)
+    return 2
+
+
+if __name__ == "__main__":
+    sys.exit(main())

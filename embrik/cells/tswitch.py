@@ -1,0 +1,177 @@
+#----------------------------------------------------------------------
+# tswitch.py: T-switch of TG1, shunt and TG2
+#----------------------------------------------------------------------
+
+import klayout.db as db
+
+from embrik.layout import mos as mos_generator
+from embrik.layout import switch as switch_generator
+from embrik.layout.canvas import Box, Canvas, nm
+
+PORTS = ["IN", "M", "OUT", "T1", "T1B", "SH", "SHB", "T2", "T2B", "VDD", "VSS"]
+
+# Columns left to right, each an NMOS below a PMOS: name, net A, net B,
+# NMOS gate, PMOS gate. The NMOS bodies are on VSS and the PMOS bodies on
+# VDD, and dummy gates sit on the body rail, so dummies stay off.
+COLUMNS = [
+    ("tg1",   "IN", "M",   "T1", "T1B"),
+    ("shunt", "M",  "VSS", "SH", "SHB"),
+    ("tg2",   "M",  "OUT", "T2", "T2B"),
+]
+
+TRACKS       = ["VSS", "IN", "M", "OUT"]
+TRACK_HEIGHT = 0.40
+TRACK_PITCH  = 0.70
+CHANNEL      = 0.35 + TRACK_PITCH * (len(TRACKS) - 1) + TRACK_HEIGHT + 0.35
+COLUMN_GAP   = 0.90
+STRIP_WIDTH  = 0.30
+
+
+def devices(description):
+    """Each device with its nets: drain side A, source side B, gate, body."""
+    result = []
+    for column, net_a, net_b, gate_n, gate_p in COLUMNS:
+        result.append((description.device(f"{column}_n"), net_a, net_b, gate_n, "VSS"))
+        result.append((description.device(f"{column}_p"), net_a, net_b, gate_p, "VDD"))
+    return result
+
+
+#----------------------------------------------------------------------
+# Netlist
+#----------------------------------------------------------------------
+
+def netlist(description):
+    kit = description.kit
+    instances = []
+    for size, net_a, net_b, gate, body in devices(description):
+        dummies = mos_generator.dummy_count(kit, size.length)
+        nets = mos_generator.region_nets(size.fingers, dummies, net_a, net_b)
+        for index in range(size.fingers + 2 * dummies):
+            dummy = index < dummies or index >= dummies + size.fingers
+            instances.append({
+                "name": f"{size.name}_{'d' if dummy else 'f'}{index}",
+                "drain": nets[index], "gate": body if dummy else gate,
+                "source": nets[index + 1], "body": body,
+                "model": size.model, "width": size.width, "length": size.length,
+            })
+    return {"name": description.cell, "ports": PORTS, "instances": instances}
+
+
+#----------------------------------------------------------------------
+# Layout
+#----------------------------------------------------------------------
+
+def placed(box, mirror, dx, dy):
+    return (box.mirrored_y() if mirror else box).moved(dx, dy)
+
+
+def via1(canvas, x, y):
+    kit = canvas.kit
+    size = kit.rule("via.1a")
+    canvas.box("via1", Box(x - size / 2, y - size / 2, x + size / 2, y + size / 2))
+
+
+def via2(canvas, x, y):
+    size = canvas.kit.rule("via2.1a")
+    canvas.box("via2", Box(x - size / 2, y - size / 2, x + size / 2, y + size / 2))
+
+
+def layout(description):
+    kit = description.kit
+    target = db.Layout()
+    target.dbu = 0.001
+    top = target.create_cell(description.cell)
+    canvas = Canvas(target, top, kit)
+
+    # device blocks
+    blocks = {}
+    for size, *_ in devices(description):
+        blocks[size.name] = switch_generator.draw(target, kit, f"{description.cell}_{size.name}", size)
+
+    # placement in columns, NMOS row below the track channel
+    placements = {}
+    x = 0.0
+    for column, *_ in COLUMNS:
+        lower, upper = blocks[f"{column}_n"], blocks[f"{column}_p"]
+        width = max(lower.outline.width, upper.outline.width)
+        for block, mirror in ((lower, True), (upper, False)):
+            outline = block.outline
+            dx = x + (width - outline.width) / 2 - outline.x0
+            dx = round(dx / kit.grid) * kit.grid
+            dy = outline.y0 if mirror else CHANNEL - outline.y0
+            trans = db.Trans(db.Trans.M0 if mirror else db.Trans.R0, nm(dx), nm(dy))
+            top.insert(db.CellInstArray(block.cell.cell_index(), trans))
+            placements[block.name] = (block, mirror, dx, dy)
+        x += width + COLUMN_GAP
+    right = x - COLUMN_GAP
+
+    def at(name, box):
+        block, mirror, dx, dy = placements[f"{description.cell}_{name}"]
+        return placed(box, mirror, dx, dy)
+
+    # nwell over the PMOS row
+    wells = [at(f"{column}_p", blocks[f"{column}_p"].ring.well) for column, *_ in COLUMNS]
+    well = wells[0]
+    for other in wells[1:]:
+        well = well.union(other)
+    canvas.box("nwell", well)
+
+    # ring bridges in each row
+    for suffix in ("n", "p"):
+        rings = [at(f"{column}_{suffix}", blocks[f"{column}_{suffix}"].ring.outer) for column, *_ in COLUMNS]
+        for left, right_ring in zip(rings, rings[1:]):
+            low, high = max(left.y0, right_ring.y0), min(left.y1, right_ring.y1)
+            middle = (low + high) / 2
+            canvas.box("met1", Box(left.x1 - 0.2, middle - 0.2, right_ring.x0 + 0.2, middle + 0.2))
+
+    # tracks
+    tracks = {}
+    for index, net in enumerate(TRACKS):
+        y0 = 0.35 + index * TRACK_PITCH
+        tracks[net] = canvas.box("met3", Box(0, y0, right, y0 + TRACK_HEIGHT))
+
+    # source and drain strips across the channel
+    half = STRIP_WIDTH / 2
+    for column, net_a, net_b, gate_n, gate_p in COLUMNS:
+        lower, upper = blocks[f"{column}_n"], blocks[f"{column}_p"]
+        for rail_name, net, side in (("rail_a", net_a, 0), ("rail_b", net_b, 1)):
+            low = at(f"{column}_n", getattr(lower.mos, rail_name))
+            high = at(f"{column}_p", getattr(upper.mos, rail_name))
+            x0, x1 = max(low.x0, high.x0), min(low.x1, high.x1)
+            xs = x0 + 0.3 if side == 0 else x1 - 0.3
+            canvas.box("met2", Box(xs - half, low.yc - 0.16, xs + half, high.yc + 0.16))
+            via1(canvas, xs, low.yc)
+            via1(canvas, xs, high.yc)
+            via2(canvas, xs, tracks[net].yc)
+            if net == "VSS":
+                ring_top = at(f"{column}_n", lower.ring.outer).y1 - ring_half(lower)
+                via1(canvas, xs, ring_top)
+
+    # gate strips to the cell edges
+    bottom = min(at(f"{c}_n", blocks[f"{c}_n"].outline).y0 for c, *_ in COLUMNS)
+    top_edge = max(at(f"{c}_p", blocks[f"{c}_p"].outline).y1 for c, *_ in COLUMNS)
+    for column, net_a, net_b, gate_n, gate_p in COLUMNS:
+        strap = at(f"{column}_n", blocks[f"{column}_n"].mos.gate_strap)
+        strip = canvas.box("met2", Box(strap.xc - half, bottom, strap.xc + half, strap.yc + 0.16))
+        via1(canvas, strap.xc, strap.yc)
+        canvas.pin("met2", gate_n, Box(strip.x0, strip.y0, strip.x1, strip.y0 + STRIP_WIDTH))
+
+        strap = at(f"{column}_p", blocks[f"{column}_p"].mos.gate_strap)
+        strip = canvas.box("met2", Box(strap.xc - half, strap.yc - 0.16, strap.xc + half, top_edge))
+        via1(canvas, strap.xc, strap.yc)
+        canvas.pin("met2", gate_p, Box(strip.x0, strip.y1 - STRIP_WIDTH, strip.x1, strip.y1))
+
+    # ports on the tracks and rings
+    for net in ("IN", "M", "OUT"):
+        track = tracks[net]
+        canvas.pin("met3", net, Box(track.x0, track.y0, track.x0 + TRACK_HEIGHT, track.y1))
+    for column_name, net, suffix in (("tg1", "VSS", "n"), ("tg1", "VDD", "p")):
+        block = blocks[f"{column_name}_{suffix}"]
+        side = at(f"{column_name}_{suffix}", block.ring.sides["left"])
+        canvas.pin("met1", net, Box(side.x0, side.yc - 0.2, side.x1, side.yc + 0.2))
+
+    return target
+
+
+def ring_half(block):
+    return (block.ring.outer.y1 - block.ring.inner.y1) / 2

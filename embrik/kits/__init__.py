@@ -1,0 +1,128 @@
+#----------------------------------------------------------------------
+# kits/__init__.py: kit tables and the kit files they read
+#----------------------------------------------------------------------
+
+import os
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import yaml
+
+TABLES = Path(__file__).parent
+
+
+class KitError(Exception):
+    pass
+
+
+@dataclass
+class Device:
+    name: str
+    model: str
+    kind: str
+    min_width: float
+    min_length: float
+
+
+@dataclass
+class Kit:
+    name: str
+    root: Path
+    supply: float
+    grid: float
+    layers: dict = field(default_factory=dict)
+    rules: dict = field(default_factory=dict)
+    devices: dict = field(default_factory=dict)
+    corners: list = field(default_factory=list)
+    models: Path = None
+
+    def layer(self, name):
+        return self.layers[name]
+
+    def rule(self, name):
+        return self.rules[name]
+
+    def on_grid(self, value):
+        steps = value / self.grid
+        return abs(steps - round(steps)) < 1e-6
+
+
+#----------------------------------------------------------------------
+# Readers of the kit's own files
+#----------------------------------------------------------------------
+
+LYP_NAME = re.compile(r"<name>\s*([\w.]+)\s*-\s*(\d+)/(\d+)\s*</name>")
+MAGIC_DEVICE = re.compile(r"^\s*device\s+\w+\s+(\S+)", re.MULTILINE)
+LIB_SECTION = re.compile(r"^\.lib\s+(\w+)\s*$", re.MULTILINE | re.IGNORECASE)
+
+
+def read_layer_properties(path):
+    layers = {}
+    for name, layer, datatype in LYP_NAME.findall(path.read_text()):
+        layers.setdefault(name, (int(layer), int(datatype)))
+    if not layers:
+        raise KitError(f"{path}: no layer names found")
+    return layers
+
+
+def read_magic_devices(path):
+    text = path.read_text()
+    start = text.find("\nextract")
+    if start < 0:
+        raise KitError(f"{path}: no extract section")
+    return set(MAGIC_DEVICE.findall(text[start:]))
+
+
+def read_model_corners(path):
+    return set(LIB_SECTION.findall(path.read_text()))
+
+
+#----------------------------------------------------------------------
+# Kit table
+#----------------------------------------------------------------------
+
+def known_kits():
+    return sorted(path.stem for path in TABLES.glob("*.yaml"))
+
+
+def load_kit(name):
+    table_path = TABLES / f"{name}.yaml"
+    if not table_path.is_file():
+        raise KitError(f"unknown kit '{name}' (known: {', '.join(known_kits())})")
+    table = yaml.safe_load(table_path.read_text())
+
+    pdk_root = os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        raise KitError("PDK_ROOT is not set")
+    root = Path(pdk_root) / table["folder"]
+    files = {key: root / value for key, value in table["files"].items()}
+    for key, path in files.items():
+        if not path.is_file():
+            raise KitError(f"kit {name}: {key} file {path} is missing")
+
+    # layers
+    properties = read_layer_properties(files["layer_properties"])
+    layers = {}
+    for alias, lyp_name in table["layers"].items():
+        if lyp_name not in properties:
+            raise KitError(f"kit {name}: layer {lyp_name} is not in {files['layer_properties']}")
+        layers[alias] = properties[lyp_name]
+
+    # devices
+    extracted = read_magic_devices(files["magic_tech"])
+    devices = {}
+    for device_name, entry in table["devices"].items():
+        if entry["model"] not in extracted:
+            raise KitError(f"kit {name}: device {entry['model']} is not in the Magic tech file")
+        devices[device_name] = Device(name=device_name, **entry)
+
+    # corners
+    sections = read_model_corners(files["models"])
+    missing = [corner for corner in table["corners"] if corner not in sections]
+    if missing:
+        raise KitError(f"kit {name}: model library lacks corners {missing}")
+
+    return Kit(name=name, root=root, supply=table["supply"], grid=table["grid"],
+               layers=layers, rules=table["rules"], devices=devices,
+               corners=table["corners"], models=files["models"])

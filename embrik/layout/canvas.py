@@ -1,0 +1,103 @@
+#----------------------------------------------------------------------
+# canvas.py: boxes and labels in um on kit layers
+#----------------------------------------------------------------------
+
+import klayout.db as db
+
+DBU = 0.001
+
+
+class LayoutError(Exception):
+    pass
+
+
+def nm(value):
+    return int(round(value / DBU))
+
+
+class Box:
+    """An axis-aligned rectangle in um."""
+
+    def __init__(self, x0, y0, x1, y1):
+        self.x0, self.x1 = min(x0, x1), max(x0, x1)
+        self.y0, self.y1 = min(y0, y1), max(y0, y1)
+
+    def __repr__(self):
+        return f"Box({self.x0:.3f}, {self.y0:.3f}, {self.x1:.3f}, {self.y1:.3f})"
+
+    @property
+    def width(self):
+        return self.x1 - self.x0
+
+    @property
+    def height(self):
+        return self.y1 - self.y0
+
+    @property
+    def xc(self):
+        return (self.x0 + self.x1) / 2
+
+    @property
+    def yc(self):
+        return (self.y0 + self.y1) / 2
+
+    def grown(self, dx, dy=None):
+        dy = dx if dy is None else dy
+        return Box(self.x0 - dx, self.y0 - dy, self.x1 + dx, self.y1 + dy)
+
+    def moved(self, dx, dy):
+        return Box(self.x0 + dx, self.y0 + dy, self.x1 + dx, self.y1 + dy)
+
+    def mirrored_y(self):
+        return Box(self.x0, -self.y1, self.x1, -self.y0)
+
+    def union(self, other):
+        return Box(min(self.x0, other.x0), min(self.y0, other.y0),
+                   max(self.x1, other.x1), max(self.y1, other.y1))
+
+    def dbox(self):
+        return db.Box(nm(self.x0), nm(self.y0), nm(self.x1), nm(self.y1))
+
+
+class Canvas:
+    """Draws boxes and labels into one klayout cell on the kit's layers."""
+
+    def __init__(self, layout, cell, kit):
+        self.layout = layout
+        self.cell = cell
+        self.kit = kit
+        self.extent = None
+
+    def index(self, name):
+        layer, datatype = self.kit.layer(name)
+        return self.layout.layer(layer, datatype)
+
+    def box(self, name, box):
+        if box.width <= 0 or box.height <= 0:
+            raise LayoutError(f"{self.cell.name}: empty {name} box {box}")
+        self.cell.shapes(self.index(name)).insert(box.dbox())
+        if not name.endswith(("_label", "_pin")) and name != "boundary":
+            self.extent = box if self.extent is None else self.extent.union(box)
+        return box
+
+    def label(self, metal, text, x, y):
+        shape = db.Text(text, db.Trans(nm(x), nm(y)))
+        self.cell.shapes(self.index(f"{metal}_label")).insert(shape)
+
+    def pin(self, metal, text, box):
+        self.cell.shapes(self.index(f"{metal}_pin")).insert(box.dbox())
+        self.label(metal, text, box.xc, box.yc)
+
+
+def array(start, stop, size, pitch):
+    """Centred positions of cuts of a size at a pitch within [start, stop]."""
+    count = int((stop - start - size) // pitch + 1e-9) + 1
+    if stop - start < size - 1e-9:
+        return []
+    span = (count - 1) * pitch + size
+    first = start + snap((stop - start - span) / 2)
+    return [first + index * pitch for index in range(count)]
+
+
+def snap(value, grid=0.005):
+    return round(value / grid) * grid
