@@ -13,10 +13,12 @@ def main(argv=None):
     commands = parser.add_subparsers(dest="command", required=True)
     build_command = commands.add_parser("build", help="netlist and GDS of each description")
     build_command.add_argument("descriptions", nargs="+")
+    plot_command = commands.add_parser("plot", help="PNG picture of each built layout")
+    plot_command.add_argument("descriptions", nargs="+")
     arguments = parser.parse_args(argv)
     if arguments.command == "build":
         return build.main(arguments.descriptions)
-    return 2
+    return build.plot_main(arguments.descriptions)
 
 
 if __name__ == "__main__":

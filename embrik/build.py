@@ -40,3 +40,15 @@ def main(paths):
             print(f"error: {error}", file=sys.stderr)
             failed += 1
     return 1 if failed else 0
+
+
+def plot_main(paths):
+    from embrik.views.plot import plot_description
+    failed = 0
+    for path in paths:
+        try:
+            print(f"plotted {plot_description(description_module.load(path))}")
+        except (DescriptionError, FileNotFoundError) as error:
+            print(f"error: {error}", file=sys.stderr)
+            failed += 1
+    return 1 if failed else 0
