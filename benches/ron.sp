@@ -27,7 +27,6 @@ Vdrop  out in -0.01
 dc Vlevel 0 1 0.01
 let ron = 0.01 / abs(i(Vdrop))
 let worst = maximum(ron)
-meas dc level_at_peak find v(in) when ron = worst
 echo "ron_ohm = $&worst"
 .endc
 

@@ -80,9 +80,11 @@ def check_size(path, key, value, kit, minimum):
 def load(path):
     path = Path(path)
     try:
-        text = path.read_text()
+        text = path.read_text(encoding="utf-8")
     except OSError as error:
         raise DescriptionError(path, "(file)", f"cannot read: {error.strerror}") from None
+    except UnicodeDecodeError:
+        raise DescriptionError(path, "(file)", "not readable UTF-8 text") from None
     try:
         data = yaml.safe_load(text)
     except yaml.YAMLError as error:

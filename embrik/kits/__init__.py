@@ -57,9 +57,16 @@ MAGIC_DEVICE = re.compile(r"^\s*device\s+\w+\s+(\S+)", re.MULTILINE)
 LIB_SECTION = re.compile(r"^\.lib\s+(\w+)\s*$", re.MULTILINE | re.IGNORECASE)
 
 
+def read_text(path):
+    try:
+        return path.read_text(encoding="utf-8")
+    except (OSError, UnicodeDecodeError) as error:
+        raise KitError(f"{path}: cannot be read as UTF-8 text ({error.__class__.__name__})") from None
+
+
 def read_layer_properties(path):
     layers = {}
-    for name, layer, datatype in LYP_NAME.findall(path.read_text()):
+    for name, layer, datatype in LYP_NAME.findall(read_text(path)):
         layers.setdefault(name, (int(layer), int(datatype)))
     if not layers:
         raise KitError(f"{path}: no layer names found")
@@ -67,7 +74,7 @@ def read_layer_properties(path):
 
 
 def read_magic_devices(path):
-    text = path.read_text()
+    text = read_text(path)
     start = text.find("\nextract")
     if start < 0:
         raise KitError(f"{path}: no extract section")
@@ -75,7 +82,7 @@ def read_magic_devices(path):
 
 
 def read_model_corners(path):
-    return set(LIB_SECTION.findall(path.read_text()))
+    return set(LIB_SECTION.findall(read_text(path)))
 
 
 #----------------------------------------------------------------------
@@ -90,7 +97,7 @@ def load_kit(name):
     table_path = TABLES / f"{name}.yaml"
     if not table_path.is_file():
         raise KitError(f"unknown kit '{name}' (known: {', '.join(known_kits())})")
-    table = yaml.safe_load(table_path.read_text())
+    table = yaml.safe_load(read_text(table_path))
 
     pdk_root = os.environ.get("PDK_ROOT")
     if not pdk_root:

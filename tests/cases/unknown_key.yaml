@@ -1,0 +1,15 @@
+#----------------------------------------------------------------------
+# unknown_key.yaml: tswitch with an unknown key m in tg1_n
+#----------------------------------------------------------------------
+
+cell:   tswitch
+kit:    sky130
+supply: 1.8
+
+devices:
+  tg1_n:   {device: nfet_01v8, width: 5.0, length: 0.15, fingers: 8, m: 2}
+  tg1_p:   {device: pfet_01v8, width: 5.0, length: 0.15, fingers: 8}
+  shunt_n: {device: nfet_01v8, width: 2.0, length: 0.15, fingers: 2}
+  shunt_p: {device: pfet_01v8, width: 2.0, length: 0.15, fingers: 2}
+  tg2_n:   {device: nfet_01v8, width: 5.0, length: 0.15, fingers: 4}
+  tg2_p:   {device: pfet_01v8, width: 5.0, length: 0.15, fingers: 4}
