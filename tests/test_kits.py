@@ -82,3 +82,21 @@ def test_kit_with_layer_missing_from_lyp(tmp_path, monkeypatch):
     table_with_lyp(tmp_path, monkeypatch, lyp)
     with pytest.raises(KitError, match="met1.drawing"):
         load_kit("sky130")
+
+
+# model names from the Magic tech file
+def test_models_come_from_the_tech_file():
+    kit = load_kit("sky130")
+    assert kit.devices["nfet_01v8"].model == "sky130_fd_pr__nfet_01v8"
+    assert kit.devices["pfet_01v8"].model == "sky130_fd_pr__pfet_01v8"
+
+
+def test_tech_file_without_the_device(tmp_path, monkeypatch):
+    tech = tmp_path / "bare.tech"
+    tech.write_text("tech\nend\n\nextract\n device msubcircuit sky130_fd_pr__pfet_01v8 pfet\nend\n")
+    table = yaml.safe_load((embrik.kits.TABLES / "sky130.yaml").read_text())
+    table["files"]["magic_tech"] = str(tech)
+    (tmp_path / "sky130.yaml").write_text(yaml.safe_dump(table))
+    monkeypatch.setattr(embrik.kits, "TABLES", tmp_path)
+    with pytest.raises(KitError, match="nfet_01v8 names 0 models"):
+        load_kit("sky130")

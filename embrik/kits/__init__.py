@@ -116,13 +116,15 @@ def load_kit(name):
             raise KitError(f"kit {name}: layer {lyp_name} is not in {files['layer_properties']}")
         layers[alias] = properties[lyp_name]
 
-    # devices
+    # devices, with model names from the Magic tech file
     extracted = read_magic_devices(files["magic_tech"])
     devices = {}
     for device_name, entry in table["devices"].items():
-        if entry["model"] not in extracted:
-            raise KitError(f"kit {name}: device {entry['model']} is not in the Magic tech file")
-        devices[device_name] = Device(name=device_name, **entry)
+        models = sorted(model for model in extracted if model.endswith(f"__{device_name}"))
+        if len(models) != 1:
+            raise KitError(f"kit {name}: device {device_name} names {len(models)} models "
+                           f"in {files['magic_tech']}, not one")
+        devices[device_name] = Device(name=device_name, model=models[0], **entry)
 
     # corners
     sections = read_model_corners(files["models"])

@@ -39,9 +39,14 @@ The folders below hold the project.
 | benches/ | ngspice decks that signoff runs on the extracted netlists |
 | signoff/ | one configuration per block, the locked limits copies and the pending list |
 | tests/ | pytest tests, with cases/ (written here), fixtures/ (from elsewhere) and faults/ (patches) |
-| doc/ | design review table and studies |
+| doc/ | cell datasheets and the design review table |
+| studies/ | short decks behind the figures of the design review |
 
-## 4 Cell descriptions
+## 4 Status
+
+The tswitch cell passes DRC, LVS and extraction on SKY130, and its figures are in doc/tswitch.rst. Every row of the specification that is not met or not built yet stands in signoff/pending with its reason, and doc/design_review.rst lists the faults found in the plan and what covers them.
+
+## 5 Cell descriptions
 
 A description names the cell, the kit, the supply and every device size. Every bad input stops the build with a message that names the file, the key and the reason, and nothing is written to build/.
 
