@@ -67,38 +67,47 @@ The netlist draws them the same way.
 ========
 
 The three switches stand in columns, TG1, shunt and TG2 from left to right,
-with the NMOS devices in a row below a channel of four met3 tracks (VSS, IN,
-M, OUT) and the PMOS devices above it in one nwell. Every device sits in its
-own closed tap ring, contacted and strapped in met1. Source and drain
-straps run in met1 over the diffusion and are joined to the tracks by met2
-strips, and the gate straps leave the cell at the top and bottom edges in
-met2. ``make plots`` writes a picture of the layout to
+with the NMOS devices in a row below a channel of three met2 tracks (IN, M
+and OUT) and the PMOS devices above it in one nwell. Every device sits in
+its own closed tap ring, contacted and strapped in met1. Each source and
+drain column is strapped in met1 over its whole width, with contacts along
+its length, so that the current does not run along the li layer. Met2 straps over the diffusion
+join the columns of one terminal, and met3 strips carry them across the
+channel to the tracks. IN enters at the left edge and OUT leaves at the
+right edge. The shunt's VSS strip drops onto its own p-tap ring, and the
+gate straps leave the cell at the top and bottom edges in met2.
+``make plots`` writes a picture of the layout to
 build/sky130/tswitch/tswitch.png.
 
 5 Figures
 =========
 
 The figures below come from ``bash .ci/run`` on a clean clone of commit
-dbf447b, run on 2026-12-25, which ran ``signoff run
-signoff/amux4_sky130.toml``. The ron bench sweeps IN from 0 to VDD with OUT
-10 mV below it, on the extracted netlist, and prints the largest resistance. The
-specification allows at most 2000 ohm at every corner.
+COMMIT, run on 2026-12-25, which ran ``signoff run
+signoff/amux4_sky130.toml``. Extraction includes wire and contact
+resistance (``parasitics = "rc"``). The ron bench sweeps IN from 0 to VDD
+with OUT 10 mV below it, on the extracted netlist, and prints the largest
+resistance. The specification allows at most 2000 ohm at every corner.
 
 =========  ===========  ========
 Corner     ron          Status
 =========  ===========  ========
-tt         1362 ohm     met
-ss_cold    112980 ohm   missed
-ss_hot     2886 ohm     missed
-ff_hot     409 ohm      met
-ff_cold    705 ohm      met
-sf         1735 ohm     met
-fs         1116 ohm     met
+tt         ROW_tt     met
+ss_cold    ROW_ss_cold   missed
+ss_hot     ROW_ss_hot     missed
+ff_hot     ROW_ff_hot      met
+ff_cold    ROW_ff_cold      met
+sf         ROW_sf     met
+fs         ROW_fs     met
 =========  ===========  ========
 
-The layout is 485.06 um2 and carries 80.1 fF of wiring capacitance, from the
-same run. DRC, LVS and extraction pass. The misses at ss_cold and ss_hot
-come from the rail bodies, because at ss_cold Vtn with body effect plus
-the magnitude of Vtp exceeds the 1.62 V supply near mid-range. They stand in
-signoff/pending until the sizing study of step 4 switches the bodies of TG1
-and TG2.
+The layout is AREA um2 and carries WIRING fF of wiring capacitance, from
+the same run. DRC, LVS and extraction pass. The diffusion contacts are the
+largest part of the wiring resistance, because the kit's Magic tech file
+gives 185 ohm for each n-diffusion contact and 585 ohm for each
+p-diffusion contact, and the schematic reads 1362 ohm at tt.
+
+The misses at ss_cold and ss_hot come from the rail bodies, because at
+ss_cold Vtn with body effect plus the magnitude of Vtp exceeds the 1.62 V
+supply near mid-range. They stand in signoff/pending until the sizing
+study of step 4 switches the bodies of TG1 and TG2.

@@ -19,12 +19,12 @@ COLUMNS = [
     ("tg2",   "M",  "OUT", "T2", "T2B"),
 ]
 
-TRACKS       = ["VSS", "IN", "M", "OUT"]
+TRACKS       = ["IN", "M", "OUT"]
 TRACK_HEIGHT = 0.40
 TRACK_PITCH  = 0.70
 CHANNEL      = 0.35 + TRACK_PITCH * (len(TRACKS) - 1) + TRACK_HEIGHT + 0.35
 COLUMN_GAP   = 0.90
-STRIP_WIDTH  = 0.30
+STRIP_WIDTH  = 0.40
 
 
 def devices(description):
@@ -124,28 +124,38 @@ def layout(description):
             middle = (low + high) / 2
             canvas.box("met1", Box(left.x1 - 0.2, middle - 0.2, right_ring.x0 + 0.2, middle + 0.2))
 
-    # tracks
-    tracks = {}
-    for index, net in enumerate(TRACKS):
-        y0 = 0.35 + index * TRACK_PITCH
-        tracks[net] = canvas.box("met3", Box(0, y0, right, y0 + TRACK_HEIGHT))
-
-    # source and drain strips across the channel
+    # met3 strips from the device straps across the channel
     half = STRIP_WIDTH / 2
+    strips = {net: [] for net in TRACKS}
+    track_y = {net: 0.35 + index * TRACK_PITCH + TRACK_HEIGHT / 2 for index, net in enumerate(TRACKS)}
     for column, net_a, net_b, gate_n, gate_p in COLUMNS:
         lower, upper = blocks[f"{column}_n"], blocks[f"{column}_p"]
         for rail_name, net, side in (("rail_a", net_a, 0), ("rail_b", net_b, 1)):
             low = at(f"{column}_n", getattr(lower.mos, rail_name))
             high = at(f"{column}_p", getattr(upper.mos, rail_name))
             x0, x1 = max(low.x0, high.x0), min(low.x1, high.x1)
-            xs = x0 + 0.3 if side == 0 else x1 - 0.3
-            canvas.box("met2", Box(xs - half, low.yc - 0.16, xs + half, high.yc + 0.16))
-            via1(canvas, xs, low.yc)
-            via1(canvas, xs, high.yc)
-            via2(canvas, xs, tracks[net].yc)
-            if net == "VSS":
+            xs = x0 + 0.4 if side == 0 else x1 - 0.4
+            canvas.box("met3", Box(xs - half, low.yc - half, xs + half, high.yc + half))
+            via2(canvas, xs, low.yc)
+            via2(canvas, xs, high.yc)
+            if net in TRACKS:
+                strips[net].append(xs)
+                via2(canvas, xs, track_y[net])
+            else:
+
+                # the shunt's VSS side drops onto its own p-tap ring
                 ring_top = at(f"{column}_n", lower.ring.outer).y1 - ring_half(lower)
+                canvas.box("met2", Box(xs - 0.2, ring_top - 0.2, xs + 0.2, ring_top + 0.2))
+                via2(canvas, xs, ring_top)
                 via1(canvas, xs, ring_top)
+
+    # met2 tracks, IN from the left edge and OUT to the right edge
+    tracks = {}
+    for net, xs in strips.items():
+        x0 = 0 if net == "IN" else min(xs) - 0.3
+        x1 = right if net == "OUT" else max(xs) + 0.3
+        y = track_y[net]
+        tracks[net] = canvas.box("met2", Box(x0, y - TRACK_HEIGHT / 2, x1, y + TRACK_HEIGHT / 2))
 
     # gate strips to the cell edges
     bottom = min(at(f"{c}_n", blocks[f"{c}_n"].outline).y0 for c, *_ in COLUMNS)
@@ -164,7 +174,8 @@ def layout(description):
     # ports on the tracks and rings
     for net in ("IN", "M", "OUT"):
         track = tracks[net]
-        canvas.pin("met3", net, Box(track.x0, track.y0, track.x0 + TRACK_HEIGHT, track.y1))
+        x0 = track.x1 - TRACK_HEIGHT if net == "OUT" else track.x0
+        canvas.pin("met2", net, Box(x0, track.y0, x0 + TRACK_HEIGHT, track.y1))
     for column_name, net, suffix in (("tg1", "VSS", "n"), ("tg1", "VDD", "p")):
         block = blocks[f"{column_name}_{suffix}"]
         side = at(f"{column_name}_{suffix}", block.ring.sides["left"])

@@ -63,7 +63,7 @@ def region_nets(fingers, dummies, net_a, net_b):
 
 
 def minimum_width(kit):
-    return 2 * kit.rule("licon.5c") + 2 * RAIL_HEIGHT + kit.rule("m1.2")
+    return 2 * kit.rule("licon.5c") + 2 * RAIL_HEIGHT + kit.rule("m2.2")
 
 
 #----------------------------------------------------------------------
@@ -87,8 +87,10 @@ def draw(canvas, kind, width, length, fingers):
     mos.diff = canvas.box("diff", Box(0, 0, total, width))
     canvas.box(implant, mos.diff.grown(kit.rule("nsd.5a")))
 
-    # source and drain contact columns
+    # source and drain columns, li and met1 with contacts along their length
     columns = []
+    mcon = kit.rule("ct.1")
+    column_width = kit.rule("via.1a") + 2 * kit.rule("via.4a")
     for region in range(gates + 1):
         if region == 0:
             x0 = kit.rule("licon.5c")
@@ -98,17 +100,23 @@ def draw(canvas, kind, width, length, fingers):
         for y in array(kit.rule("licon.5c"), width - kit.rule("licon.5c"), contact, 2 * contact):
             canvas.box("licon", Box(x0, y, x0 + contact, y + contact))
         canvas.box("li", Box(x0, -0.02, x0 + contact, width + 0.02))
+        for y in array(kit.rule("m1.5"), width - kit.rule("m1.5"), mcon, mcon + kit.rule("ct.2")):
+            canvas.box("mcon", Box(x0, y, x0 + mcon, y + mcon))
+        middle = x0 + contact / 2
+        canvas.box("met1", Box(middle - column_width / 2, 0, middle + column_width / 2, width))
 
-    # straps over the diffusion, A on top and B below
-    enclosure = kit.rule("m1.5")
-    mos.rail_a = Box(columns[0] - enclosure, width - enclosure - RAIL_HEIGHT,
-                     columns[-1] + contact + enclosure, width - enclosure)
-    mos.rail_b = Box(mos.rail_a.x0, enclosure, mos.rail_a.x1, enclosure + RAIL_HEIGHT)
-    canvas.box("met1", mos.rail_a)
-    canvas.box("met1", mos.rail_b)
+    # met2 straps over the diffusion, A on top and B below
+    margin = kit.rule("licon.5c")
+    via = kit.rule("via.1a")
+    mos.rail_a = Box(columns[0] + contact / 2 - via / 2 - kit.rule("m2.5"), width - margin - RAIL_HEIGHT,
+                     columns[-1] + contact / 2 + via / 2 + kit.rule("m2.5"), width - margin)
+    mos.rail_b = Box(mos.rail_a.x0, margin, mos.rail_a.x1, margin + RAIL_HEIGHT)
+    canvas.box("met2", mos.rail_a)
+    canvas.box("met2", mos.rail_b)
     for x0, net in zip(columns, region_nets(fingers, dummies, "a", "b")):
         rail = mos.rail_a if net == "a" else mos.rail_b
-        canvas.box("mcon", Box(x0, rail.yc - contact / 2, x0 + contact, rail.yc + contact / 2))
+        middle = x0 + contact / 2
+        canvas.box("via1", Box(middle - via / 2, rail.yc - via / 2, middle + via / 2, rail.yc + via / 2))
 
     # gates
     gate_x = [end + index * (length + inner) for index in range(gates)]
