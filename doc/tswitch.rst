@@ -83,7 +83,7 @@ build/sky130/tswitch/tswitch.png.
 =========
 
 The figures below come from ``bash .ci/run`` on a clean clone of commit
-COMMIT, run on 2026-12-25, which ran ``signoff run
+3dfafa7, run on 2026-12-25, which ran ``signoff run
 signoff/amux4_sky130.toml``. Extraction includes wire and contact
 resistance (``parasitics = "rc"``). The ron bench sweeps IN from 0 to VDD
 with OUT 10 mV below it, on the extracted netlist, and prints the largest
@@ -92,20 +92,22 @@ resistance. The specification allows at most 2000 ohm at every corner.
 =========  ===========  ========
 Corner     ron          Status
 =========  ===========  ========
-tt         ROW_tt     met
-ss_cold    ROW_ss_cold   missed
-ss_hot     ROW_ss_hot     missed
-ff_hot     ROW_ff_hot      met
-ff_cold    ROW_ff_cold      met
-sf         ROW_sf     met
-fs         ROW_fs     met
+tt         1432 ohm     met
+ss_cold    113040 ohm   missed
+ss_hot     2944 ohm     missed
+ff_hot     497 ohm      met
+ff_cold    785 ohm      met
+sf         1797 ohm     met
+fs         1190 ohm     met
 =========  ===========  ========
 
-The layout is AREA um2 and carries WIRING fF of wiring capacitance, from
-the same run. DRC, LVS and extraction pass. The diffusion contacts are the
-largest part of the wiring resistance, because the kit's Magic tech file
+The layout is 467.49 um2 and carries 89.8 fF of wiring capacitance, from
+the same run. DRC, LVS and extraction pass. The schematic reads 1362 ohm at
+tt (``signoff sim signoff/amux4_sky130.toml ron --corner tt --schematic``),
+so wiring adds 70 ohm. An estimate from the kit's Magic tech file, which
 gives 185 ohm for each n-diffusion contact and 585 ohm for each
-p-diffusion contact, and the schematic reads 1362 ohm at tt.
+p-diffusion contact with 14 contacts in a 5 um column, accounts for most
+of it.
 
 The misses at ss_cold and ss_hot come from the rail bodies, because at
 ss_cold Vtn with body effect plus the magnitude of Vtp exceeds the 1.62 V
