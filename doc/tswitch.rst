@@ -104,10 +104,8 @@ fs         1190 ohm     met
 The layout is 467.49 um2 and carries 89.8 fF of wiring capacitance, from
 the same run. DRC, LVS and extraction pass. The schematic reads 1362 ohm at
 tt (``signoff sim signoff/amux4_sky130.toml ron --corner tt --schematic``),
-so wiring adds 70 ohm. An estimate from the kit's Magic tech file, which
-gives 185 ohm for each n-diffusion contact and 585 ohm for each
-p-diffusion contact with 14 contacts in a 5 um column, accounts for most
-of it.
+so the extracted wire and contact resistance adds 70 ohm. How that splits
+between contacts, diffusion and metal has not been analysed yet.
 
 The misses at ss_cold and ss_hot come from the rail bodies, because at
 ss_cold Vtn with body effect plus the magnitude of Vtp exceeds the 1.62 V
