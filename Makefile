@@ -8,7 +8,7 @@ PY      := $(VENV)/bin/python
 CELLS   := $(wildcard cells/*/*.yaml)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup cells test signoff check plots clean
+.PHONY: all setup cells test signoff check plots studies clean
 
 all: cells
 
@@ -49,6 +49,10 @@ signoff: cells
 	done; exit $$status
 
 check: test signoff
+
+# Decks behind the design review figures, run outside CI
+studies:
+	sh studies/review2/run.sh
 
 clean:
 	rm -rf build

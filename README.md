@@ -11,7 +11,7 @@ make
 make check
 ```
 
-`make plots` writes a PNG picture of each built layout beside its GDS.
+`make plots` writes a PNG picture of each built layout beside its GDS, and `make studies` runs the decks behind the figures of doc/design_review.rst.
 
 ## 2 Tools
 
