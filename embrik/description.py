@@ -10,6 +10,7 @@ import yaml
 from embrik.kits import KitError, load_kit
 
 CELL_KEYS   = {"cell": str, "kit": str, "supply": (int, float), "devices": dict}
+OPTIONAL    = {"matched": list}
 DEVICE_KEYS = {"device": str, "width": (int, float), "length": (int, float), "fingers": int}
 
 
@@ -39,6 +40,7 @@ class Description:
     kit: object
     supply: float
     devices: dict = field(default_factory=dict)
+    matched: list = field(default_factory=list)
 
     def device(self, name):
         if name not in self.devices:
@@ -50,14 +52,17 @@ class Description:
 # Key checks
 #----------------------------------------------------------------------
 
-def check_keys(path, prefix, mapping, schema):
+def check_keys(path, prefix, mapping, schema, optional=None):
+    optional = optional or {}
     if not isinstance(mapping, dict):
         raise DescriptionError(path, prefix or "(top)", "must be a mapping")
     for key in mapping:
-        if key not in schema:
+        if key not in schema and key not in optional:
             raise DescriptionError(path, prefix + str(key), "unknown key")
-    for key, kinds in schema.items():
+    for key, kinds in list(schema.items()) + list(optional.items()):
         if key not in mapping:
+            if key in optional:
+                continue
             raise DescriptionError(path, prefix + key, "missing key")
         value = mapping[key]
         if isinstance(value, bool) or not isinstance(value, kinds):
@@ -92,7 +97,7 @@ def load(path):
         where = f"line {mark.line + 1}" if mark else "(file)"
         raise DescriptionError(path, where, "garbled YAML") from None
 
-    check_keys(path, "", data, CELL_KEYS)
+    check_keys(path, "", data, CELL_KEYS, OPTIONAL)
     try:
         kit = load_kit(data["kit"])
     except KitError as error:
@@ -115,4 +120,15 @@ def load(path):
                                    width=float(entry["width"]), length=float(entry["length"]),
                                    fingers=entry["fingers"])
 
-    return Description(path=path, cell=data["cell"], kit=kit, supply=float(data["supply"]), devices=devices)
+    # matched groups name devices of this description
+    matched = data.get("matched", [])
+    for index, group in enumerate(matched):
+        key = f"matched[{index}]"
+        if not isinstance(group, list) or len(group) < 1:
+            raise DescriptionError(path, key, "must be a list of device names")
+        for name in group:
+            if name not in devices:
+                raise DescriptionError(path, key, f"names {name}, which is not in devices")
+
+    return Description(path=path, cell=data["cell"], kit=kit, supply=float(data["supply"]),
+                       devices=devices, matched=matched)
