@@ -1,4 +1,4 @@
-* ron.sp: on-resistance of the closed tswitch over the input range
+* ron.sp: on-resistance of the closed channel over the input range
 *----------------------------------------------------------------------
 * Each input level is set as a fraction of VDD, and OUT is held 10 mV
 * below IN, so the figure is the largest of 10 mV over the current.
@@ -6,7 +6,7 @@
 
 .param vdd = 1.8
 
-Xdut in m out t1 t1b sh shb t2 t2b vdd vss tswitch
+Xdut in m out t1 t1b sh shb t2 t2b vdd vss channel
 
 * supplies and closed-channel gate levels
 Vdd   vdd 0 {vdd}

@@ -114,6 +114,9 @@ def load(path):
         device = kit.devices[entry["device"]]
         check_size(path, prefix + "width", entry["width"], kit, device.min_width)
         check_size(path, prefix + "length", entry["length"], kit, device.min_length)
+        if device.widths and not any(abs(entry["width"] - width) < 1e-9 for width in device.widths):
+            raise DescriptionError(path, prefix + "width", f"{entry['width']} um is not one of the "
+                                   f"{device.name} widths {device.widths}")
         if entry["fingers"] < 1:
             raise DescriptionError(path, prefix + "fingers", "must be 1 or more")
         devices[name] = DeviceSize(name=name, device=device.name, model=device.model, kind=device.kind,

@@ -23,6 +23,8 @@ FAULTS = [
     ("off_grid.yaml",       "devices.tg1_n.width",   "off the sky130 grid"),
     ("under_minimum.yaml",  "devices.tg1_n.length",  "under the sky130 minimum"),
     ("missing_device.yaml", "devices.tg1_n.device",  "not a sky130 device"),
+    ("resistor_width.yaml", "devices.series_r.width", "not one of the res_xhigh_po widths"),
+    ("matched_unknown.yaml", "matched[1]",           "names tg3_p"),
 ]
 
 

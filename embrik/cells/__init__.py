@@ -2,8 +2,9 @@
 # cells/__init__.py: cell builders by name
 #----------------------------------------------------------------------
 
-from embrik.cells import tswitch
+from embrik.cells import channel, tswitch
 
 BUILDERS = {
+    "channel": channel,
     "tswitch": tswitch,
 }

@@ -40,7 +40,7 @@ def devices(description):
 # Netlist
 #----------------------------------------------------------------------
 
-def netlist(description):
+def netlist(description, name=None):
     kit = description.kit
     instances = []
     for size, net_a, net_b, gate, body in devices(description):
@@ -50,11 +50,11 @@ def netlist(description):
             dummy = index < dummies or index >= dummies + size.fingers
             instances.append({
                 "name": f"{size.name}_{'d' if dummy else 'f'}{index}",
-                "drain": nets[index], "gate": body if dummy else gate,
-                "source": nets[index + 1], "body": body,
-                "model": size.model, "width": size.width, "length": size.length,
+                "nodes": [nets[index], body if dummy else gate, nets[index + 1], body],
+                "model": size.model,
+                "params": {"w": size.width, "l": size.length},
             })
-    return {"name": description.cell, "ports": PORTS, "instances": instances}
+    return {"name": name or description.cell, "ports": PORTS, "instances": instances}
 
 
 #----------------------------------------------------------------------
@@ -65,23 +65,28 @@ def placed(box, mirror, dx, dy):
     return (box.mirrored_y() if mirror else box).moved(dx, dy)
 
 
-def via1(canvas, x, y):
-    kit = canvas.kit
-    size = kit.rule("via.1a")
-    canvas.box("via1", Box(x - size / 2, y - size / 2, x + size / 2, y + size / 2))
+class Drawn:
+    """A drawn T-switch: its cell, port shapes and first-column rings."""
 
-
-def via2(canvas, x, y):
-    size = canvas.kit.rule("via2.1a")
-    canvas.box("via2", Box(x - size / 2, y - size / 2, x + size / 2, y + size / 2))
+    def __init__(self, cell):
+        self.cell = cell
+        self.pins = {}
+        self.rings = {}
 
 
 def layout(description):
-    kit = description.kit
     target = db.Layout()
     target.dbu = 0.001
-    top = target.create_cell(description.cell)
+    draw(target, description, description.cell)
+    return target
+
+
+def draw(target, description, name, labels=True):
+    """Draws the T-switch into a new cell; a parent labels the ports itself when labels is False."""
+    kit = description.kit
+    top = target.create_cell(name)
     canvas = Canvas(target, top, kit)
+    drawn = Drawn(top)
 
     # device blocks
     blocks = {}
@@ -136,18 +141,18 @@ def layout(description):
             x0, x1 = max(low.x0, high.x0), min(low.x1, high.x1)
             xs = x0 + 0.4 if side == 0 else x1 - 0.4
             canvas.box("met3", Box(xs - half, low.yc - half, xs + half, high.yc + half))
-            via2(canvas, xs, low.yc)
-            via2(canvas, xs, high.yc)
+            canvas.via("via2", xs, low.yc)
+            canvas.via("via2", xs, high.yc)
             if net in TRACKS:
                 strips[net].append(xs)
-                via2(canvas, xs, track_y[net])
+                canvas.via("via2", xs, track_y[net])
             else:
 
                 # the shunt's VSS side drops onto its own p-tap ring
                 ring_top = at(f"{column}_n", lower.ring.outer).y1 - ring_half(lower)
                 canvas.box("met2", Box(xs - 0.2, ring_top - 0.2, xs + 0.2, ring_top + 0.2))
-                via2(canvas, xs, ring_top)
-                via1(canvas, xs, ring_top)
+                canvas.via("via2", xs, ring_top)
+                canvas.via("via1", xs, ring_top)
 
     # met2 tracks, IN from the left edge and OUT to the right edge
     tracks = {}
@@ -163,25 +168,29 @@ def layout(description):
     for column, net_a, net_b, gate_n, gate_p in COLUMNS:
         strap = at(f"{column}_n", blocks[f"{column}_n"].mos.gate_strap)
         strip = canvas.box("met2", Box(strap.xc - half, bottom, strap.xc + half, strap.yc + 0.16))
-        via1(canvas, strap.xc, strap.yc)
-        canvas.pin("met2", gate_n, Box(strip.x0, strip.y0, strip.x1, strip.y0 + STRIP_WIDTH))
+        canvas.via("via1", strap.xc, strap.yc)
+        drawn.pins[gate_n] = ("met2", Box(strip.x0, strip.y0, strip.x1, strip.y0 + STRIP_WIDTH))
 
         strap = at(f"{column}_p", blocks[f"{column}_p"].mos.gate_strap)
         strip = canvas.box("met2", Box(strap.xc - half, strap.yc - 0.16, strap.xc + half, top_edge))
-        via1(canvas, strap.xc, strap.yc)
-        canvas.pin("met2", gate_p, Box(strip.x0, strip.y1 - STRIP_WIDTH, strip.x1, strip.y1))
+        canvas.via("via1", strap.xc, strap.yc)
+        drawn.pins[gate_p] = ("met2", Box(strip.x0, strip.y1 - STRIP_WIDTH, strip.x1, strip.y1))
 
     # ports on the tracks and rings
     for net in ("IN", "M", "OUT"):
         track = tracks[net]
         x0 = track.x1 - TRACK_HEIGHT if net == "OUT" else track.x0
-        canvas.pin("met2", net, Box(x0, track.y0, x0 + TRACK_HEIGHT, track.y1))
-    for column_name, net, suffix in (("tg1", "VSS", "n"), ("tg1", "VDD", "p")):
-        block = blocks[f"{column_name}_{suffix}"]
-        side = at(f"{column_name}_{suffix}", block.ring.sides["left"])
-        canvas.pin("met1", net, Box(side.x0, side.yc - 0.2, side.x1, side.yc + 0.2))
-
-    return target
+        drawn.pins[net] = ("met2", Box(x0, track.y0, x0 + TRACK_HEIGHT, track.y1))
+    for net, suffix in (("VSS", "n"), ("VDD", "p")):
+        block = blocks[f"tg1_{suffix}"]
+        side = at(f"tg1_{suffix}", block.ring.sides["left"])
+        drawn.rings[net] = side
+        drawn.pins[net] = ("met1", Box(side.x0, side.yc - 0.2, side.x1, side.yc + 0.2))
+    if labels:
+        for net, (metal, box) in drawn.pins.items():
+            canvas.pin(metal, net, box)
+    drawn.outline = canvas.extent
+    return drawn
 
 
 def ring_half(block):

@@ -23,6 +23,7 @@ class Device:
     kind: str
     min_width: float
     min_length: float
+    widths: list = field(default_factory=list)
 
 
 @dataclass
@@ -54,6 +55,7 @@ class Kit:
 
 LYP_NAME = re.compile(r"<name>\s*([\w.]+)\s*-\s*(\d+)/(\d+)\s*</name>")
 MAGIC_DEVICE = re.compile(r"^\s*device\s+\w+\s+(\S+)", re.MULTILINE)
+WIDTH_NAMED = re.compile(r"_(\d+)p(\d+)$")
 LIB_SECTION = re.compile(r"^\.lib\s+(\w+)\s*$", re.MULTILINE | re.IGNORECASE)
 
 
@@ -124,7 +126,10 @@ def load_kit(name):
         if len(models) != 1:
             raise KitError(f"kit {name}: device {device_name} names {len(models)} models "
                            f"in {files['magic_tech']}, not one")
-        devices[device_name] = Device(name=device_name, model=models[0], **entry)
+        widths = sorted(float(f"{whole}.{fraction}") for model in extracted
+                        for whole, fraction in WIDTH_NAMED.findall(model)
+                        if model.startswith(models[0] + "_"))
+        devices[device_name] = Device(name=device_name, model=models[0], widths=widths, **entry)
 
     # corners
     sections = read_model_corners(files["models"])

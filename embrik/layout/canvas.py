@@ -80,6 +80,10 @@ class Canvas:
             self.extent = box if self.extent is None else self.extent.union(box)
         return box
 
+    def via(self, name, x, y):
+        size = self.kit.rule({"via1": "via.1a", "via2": "via2.1a"}[name])
+        return self.box(name, Box(x - size / 2, y - size / 2, x + size / 2, y + size / 2))
+
     def label(self, metal, text, x, y):
         shape = db.Text(text, db.Trans(nm(x), nm(y)))
         self.cell.shapes(self.index(f"{metal}_label")).insert(shape)

@@ -27,8 +27,12 @@ def sides_of(inner, outer):
     }
 
 
-def draw(canvas, inner, kind):
-    """Draws a ptap ring (to VSS) or an ntap ring in its nwell (to VDD)."""
+def draw(canvas, inner, kind, well="box"):
+    """Draws a ptap ring (to VSS) or an ntap ring in its nwell (to VDD).
+
+    An ntap ring gets a full nwell box, or with well="annulus" an nwell
+    ring of the minimum nwell width, which leaves the inside on the
+    substrate for an n+ clamp."""
     kit = canvas.kit
     outer = inner.grown(TAP_WIDTH)
     ring = Ring(kind=kind, inner=inner, outer=outer, sides=sides_of(inner, outer))
@@ -56,6 +60,12 @@ def draw(canvas, inner, kind):
     implant_width = kit.rule("nsd.5a")
     for side in sides_of(inner.grown(-implant_width), outer.grown(implant_width)).values():
         canvas.box(implant, side)
-    if kind == "ntap":
+    if kind == "ntap" and well == "box":
         ring.well = canvas.box("nwell", outer.grown(kit.rule("difftap.10")))
+    elif kind == "ntap":
+        margin = (kit.rule("nwell.1") - TAP_WIDTH) / 2
+        margin = max(kit.rule("difftap.10"), round(margin / kit.grid + 0.5) * kit.grid)
+        for side in sides_of(inner.grown(-margin), outer.grown(margin)).values():
+            canvas.box("nwell", side)
+        ring.well = outer.grown(margin)
     return ring

@@ -1,5 +1,5 @@
-* rising.sp: tswitch stand-in whose resistance grows with the input
-.subckt tswitch in m out t1 t1b sh shb t2 t2b vdd vss
+* rising.sp: channel stand-in whose resistance grows with the input
+.subckt channel in m out t1 t1b sh shb t2 t2b vdd vss
 Rm in m 1
 Bpath m out I = V(m, out) / (1000 + 1000 * V(in))
-.ends tswitch
+.ends channel
