@@ -8,7 +8,7 @@ PY      := $(VENV)/bin/python
 CELLS   := $(wildcard cells/*/*.yaml)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup cells test signoff check plots studies clean
+.PHONY: all setup cells test checks signoff check plots studies clean
 
 all: cells
 
@@ -41,6 +41,17 @@ plots: cells
 test: cells
 	$(PY) -m pytest -q tests
 
+# Layout checks of every cell, reports beside its GDS
+checks: cells
+	@status=0; for description in $(CELLS); do \
+	    kit=$$(basename $$(dirname $$description)); cell=$$(basename $$description .yaml); \
+	    folder=build/$$kit/$$cell; \
+	    $(PY) -m embrik.checks.dummies $$folder/$$cell.gds $$description > $$folder/dummies.txt; \
+	    result=$$?; cat $$folder/dummies.txt; [ $$result -eq 0 ] || status=1; \
+	    $(PY) -m embrik.checks.rings $$folder/$$cell.gds > $$folder/rings.txt; \
+	    result=$$?; cat $$folder/rings.txt; [ $$result -eq 0 ] || status=1; \
+	done; exit $$status
+
 # Every configuration runs even when one fails, and the target fails after.
 signoff: cells
 	@status=0; for config in $(CONFIGS); do \
@@ -48,7 +59,7 @@ signoff: cells
 	    signoff run $$config || status=1; \
 	done; exit $$status
 
-check: test signoff
+check: test checks signoff
 
 # Decks behind the design review figures, run outside CI
 studies:

@@ -97,6 +97,17 @@ def test_tswitch_inside_a_channel(tswitch, tmp_path):
     assert all(measurement.left == pytest.approx(2.005, abs=1e-9) for measurement in measurements)
 
 
+def test_built_channel_passes(tmp_path):
+    channel = ROOT / "cells" / "sky130" / "channel.yaml"
+    gds = build(channel, out_root=tmp_path) / "channel.gds"
+    measurements = dummies.check(gds, channel)
+    assert [measurement.device for measurement in measurements] == MATCHED
+    for measurement in measurements:
+        assert measurement.left == pytest.approx(2.005, abs=1e-9)
+        assert measurement.right == pytest.approx(2.005, abs=1e-9)
+        assert measurement.passed
+
+
 def test_tg1_n_against_gds_coordinates(tswitch):
     # four dummies of 0.15 um with 0.28 um regions, then the 0.285 um end region
     assert 4 * (0.28 + 0.15) + 0.285 == pytest.approx(2.005)

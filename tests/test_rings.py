@@ -109,6 +109,12 @@ def test_wrong_ring_type(tmp_path, device, ring):
     assert len(found) == 1 and found[0].startswith("wrong ring type")
 
 
+@pytest.mark.parametrize("well, expected", [("filled", []), ("ring", ["ntap ring is not on the nwell of the device"])])
+def test_ntap_ring_on_device_well(tmp_path, well, expected):
+    path = sketches.ring_case(tmp_path / "well.gds", "pmos", [dict(kind="ntap", well=well)])
+    assert faults(path) == expected
+
+
 @pytest.mark.parametrize("order, expected", [
     (["ptap", "ntap"], []),
     (["ntap", "ptap"], ["wrong ring type, innermost ring is ntap, needs ptap"]),
@@ -124,8 +130,8 @@ def test_innermost_ring_decides(tmp_path, order, expected):
 # Clamp diodes
 #----------------------------------------------------------------------
 
-# kind, inner ring, outer ring and the nwell of an ntap ring; an ntap ring
-# around n+ diffusion carries its nwell as a ring only
+# Kind, inner ring, outer ring and ntap well. An ntap ring around n+
+# diffusion has its nwell drawn as a ring only.
 CLAMPS = {
     "nclamp": ("n+ clamp (VSS)", "ptap", "ntap", "ring"),
     "pclamp": ("p+ clamp (VDD)", "ntap", "ptap", "filled"),
@@ -226,6 +232,12 @@ def test_missing_gds(tmp_path):
 def test_garbled_gds(tmp_path):
     path = tmp_path / "garbled.gds"
     path.write_bytes(random.Random(130).randbytes(4096))
+    unable(run(path), "not a readable GDS")
+
+
+def test_truncated_gds(tswitch, tmp_path):
+    path = tmp_path / "truncated.gds"
+    path.write_bytes(tswitch.read_bytes()[:300])
     unable(run(path), "not a readable GDS")
 
 

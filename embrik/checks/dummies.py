@@ -13,12 +13,13 @@ from embrik import description as description_module
 from embrik.description import DescriptionError
 from embrik.layout.mos import DUMMY_DIFFUSION
 
-ROUNDING = 0.001
+ROUNDING = 0.001     # um a measured side may fall short of DUMMY_DIFFUSION
 DRAWN    = ["nwell", "diff", "tap", "poly", "licon", "li", "mcon", "met1", "via1", "met2", "via2", "met3"]
 
-# Layer pairs joined wherever their shapes touch. Licon is split into its
-# poly and tap parts and diffusion is left out, because a gate cuts the
-# diffusion only electrically and a source contact must never join a gate.
+# Layer pairs joined wherever their shapes touch. Licon keeps only its
+# parts on tap and on poly outside diffusion, and diffusion is left out,
+# because a gate cuts the diffusion only electrically and a source contact
+# must never join a gate.
 LINKS = [
     ("tap",          "tap_contact"),
     ("tap_contact",  "li"),

@@ -48,6 +48,7 @@ class Ring:
     sparse_sides: list = field(default_factory=list)
     li: bool = False
     met1: bool = False
+    shares_well: bool = False
 
     @property
     def closed(self):
@@ -81,7 +82,8 @@ def read_layout(path, top_name=None):
     try:
         layout.read(str(path))
     except (RuntimeError, OSError) as error:
-        raise CheckError(f"{path} is not a readable GDS ({str(error).split(' in ')[0]})") from None
+        reason = str(error).split(" in Layout.read")[0].split(", in file:")[0]
+        raise CheckError(f"{path} is not a readable GDS ({reason})") from None
 
     if top_name:
         if not layout.has_cell(top_name):
@@ -216,6 +218,8 @@ def looped(metal, polygon, island, sides):
 
 def measure(polygon, hole, island, shapes, dbu):
     ring = Ring(kind=tap_kind(polygon, shapes), polygon=polygon, box=polygon.bbox().to_dtype(dbu), hole=hole)
+    well = shapes["nwell"].interacting(island)
+    ring.shares_well = not well.overlapping(db.Region(polygon)).is_empty()
     sides = sides_of(polygon, hole)
     inner = hole.bbox().to_dtype(dbu)
     spans = {"left": inner.height(), "right": inner.height(), "bottom": inner.width(), "top": inner.width()}
@@ -261,6 +265,11 @@ def judge(device):
     innermost = device.rings[0]
     if innermost.kind != needs[0]:
         faults.append(f"wrong ring type, innermost ring is {innermost.kind}, needs {needs[0]}")
+
+    # An ntap ring on a separate nwell leaves the device's own well floating.
+    elif needs[0] == "ntap" and not innermost.shares_well:
+        faults.append("ntap ring is not on the nwell of the device")
+
     if len(needs) > 1:
         if len(device.rings) < 2:
             faults.append(f"missing second ring, needs {needs[1]} around the {needs[0]} ring")
