@@ -11,9 +11,9 @@ architecture) and what became of it. The plan's review before design work
 found eleven faults, DR1 to DR11 of the design review of the plan, and the
 plan was fixed as stated there. A second review of the plan raised three
 more cases, two of which were run as short schematic decks on SKY130. The
-project stands at step 1 of the architecture, section 8, with only the
-tswitch cell drawn and through DRC, LVS and extraction, so most rows name
-the later step that will cover them.
+project stands at step 2 of the architecture, section 8, with the tswitch
+and channel cells drawn and through DRC, LVS and extraction, so most rows
+name the later step that will cover them.
 
 1 Findings of the plan's review
 ===============================
@@ -133,8 +133,9 @@ ideal drivers and no layout.
        tt.
      - minor
      - Stated in the resistor budget (architecture, section 3.1).
-     - Not built yet. Step 2, ron bench at ss_cold once the resistor
-       exists.
+     - The channel's resistor is 315 ohm at tt by the kit model
+       (tests/test_channel.py), and the ron bench runs on the extracted
+       channel at ss_cold in every sign-off run.
    * - DR11
      - SG13G2 at 3000 ohm. 5 MHz needs under 10.6 pF in all, which leaves
        under 0.6 pF of OUT wiring and switch capacitance beside the 10 pF
