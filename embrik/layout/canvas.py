@@ -81,7 +81,7 @@ class Canvas:
         return box
 
     def via(self, name, x, y):
-        size = self.kit.rule({"via1": "via.1a", "via2": "via2.1a"}[name])
+        size = self.kit.rule({"via1": "via.1a", "via2": "via2.1a", "via3": "via3.1"}[name])
         return self.box(name, Box(x - size / 2, y - size / 2, x + size / 2, y + size / 2))
 
     def label(self, metal, text, x, y):
