@@ -9,6 +9,7 @@ from embrik import description as description_module
 from embrik.cells import BUILDERS
 from embrik.description import DescriptionError
 from embrik.layout.canvas import LayoutError
+from embrik.layout.router import RoutingError
 from embrik.views import spice
 
 
@@ -36,7 +37,7 @@ def main(paths):
         try:
             folder = build(path)
             print(f"built {path} -> {folder}")
-        except (DescriptionError, LayoutError) as error:
+        except (DescriptionError, LayoutError, RoutingError) as error:
             print(f"error: {error}", file=sys.stderr)
             failed += 1
     return 1 if failed else 0

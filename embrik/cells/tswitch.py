@@ -40,20 +40,26 @@ def devices(description):
 # Netlist
 #----------------------------------------------------------------------
 
+def device_instances(kit, size, prefix, net_a, net_b, gate, body):
+    """One kit transistor per finger, dummies included, as drawn."""
+    dummies = mos_generator.dummy_count(kit, size.length)
+    nets = mos_generator.region_nets(size.fingers, dummies, net_a, net_b)
+    instances = []
+    for index in range(size.fingers + 2 * dummies):
+        dummy = index < dummies or index >= dummies + size.fingers
+        instances.append({
+            "name": f"{prefix}_{'d' if dummy else 'f'}{index}",
+            "nodes": [nets[index], body if dummy else gate, nets[index + 1], body],
+            "model": size.model,
+            "params": {"w": size.width, "l": size.length},
+        })
+    return instances
+
+
 def netlist(description, name=None):
-    kit = description.kit
     instances = []
     for size, net_a, net_b, gate, body in devices(description):
-        dummies = mos_generator.dummy_count(kit, size.length)
-        nets = mos_generator.region_nets(size.fingers, dummies, net_a, net_b)
-        for index in range(size.fingers + 2 * dummies):
-            dummy = index < dummies or index >= dummies + size.fingers
-            instances.append({
-                "name": f"{size.name}_{'d' if dummy else 'f'}{index}",
-                "nodes": [nets[index], body if dummy else gate, nets[index + 1], body],
-                "model": size.model,
-                "params": {"w": size.width, "l": size.length},
-            })
+        instances += device_instances(description.kit, size, size.name, net_a, net_b, gate, body)
     return {"name": name or description.cell, "ports": PORTS, "instances": instances}
 
 

@@ -1,0 +1,293 @@
+#----------------------------------------------------------------------
+# amux4.py: 4:1 analog input multiplexer top cell
+#----------------------------------------------------------------------
+
+import klayout.db as db
+
+from embrik.cells import tswitch
+from embrik.description import DescriptionError
+from embrik.layout import centroid
+from embrik.layout import clamp as clamp_generator
+from embrik.layout import diode as diode_generator
+from embrik.layout import resistor as resistor_generator
+from embrik.layout import switch as switch_generator
+from embrik.layout.canvas import Box, Canvas, nm, snap
+from embrik.layout.router import Pin, Router
+
+CHANNELS = ["A", "B", "C", "D"]
+PORTS    = ["IN0", "IN1", "IN2", "IN3", "OUT", "S0", "S1", "EN", "VDD", "VSS"]
+GATES    = ["T1", "T1B", "SH", "SHB", "T2", "T2B"]
+
+PITCH      = 0.8
+ROW_GAP    = 1.6
+WELL_GAP   = 2.4
+FRONT_GAP  = 3.2
+CLAMP_GAP  = 1.0
+SLOT_GAP   = 0.9
+BUS_WIDTH  = 0.40
+MARGIN     = 2.4
+
+# Series switches in common-centroid rows, top to bottom: device, net A,
+# net B, gate net prefix, body.
+SERIES = [
+    ("tg2_p", "M", "OUT", "T2B", "VDD"),
+    ("tg1_p", "X", "M",   "T1B", "VDD"),
+    ("tg1_n", "X", "M",   "T1",  "VSS"),
+    ("tg2_n", "M", "OUT", "T2",  "VSS"),
+]
+SHUNTS = [
+    ("shunt_p", "M", "VSS", "SHB", "VDD"),
+    ("shunt_n", "M", "VSS", "SH",  "VSS"),
+]
+
+
+def net(prefix, index):
+    return prefix if prefix in ("OUT", "VDD", "VSS") else f"{prefix}{index}" if prefix in ("X", "M") \
+        else f"{prefix}_{index}"
+
+
+#----------------------------------------------------------------------
+# Netlist
+#----------------------------------------------------------------------
+
+def gate_nets():
+    return [net(gate, index) for index in range(len(CHANNELS)) for gate in GATES]
+
+
+def netlist(description, logic=None):
+    kit = description.kit
+    clamp_n = description.device("clamp_n")
+    clamp_p = description.device("clamp_p")
+    series = description.device("series_r")
+    if series.fingers != 1:
+        raise DescriptionError(description.path, "devices.series_r.fingers", "must be 1")
+    resistor_model = f"{series.model}_{series.width:.2f}".replace(".", "p")
+
+    instances = []
+    for index, group in enumerate(CHANNELS):
+        pad = f"IN{index}"
+
+        # front end
+        for size, nodes in ((clamp_n, ["VSS", pad]), (clamp_p, [pad, "VDD"])):
+            area, perimeter = diode_generator.area_and_perimeter(size.width, size.length)
+            for stripe in range(size.fingers):
+                instances.append({"name": f"{size.name}{index}_{stripe}", "nodes": nodes, "model": size.model,
+                                  "params": {"area": round(area, 6), "perim": round(perimeter, 6)}})
+        instances.append({"name": f"series_r{index}", "nodes": [pad, f"X{index}", "VSS"],
+                          "model": resistor_model, "params": {"l": series.length}})
+
+        # switch halves and shunts
+        for device, net_a, net_b, gate, body in SERIES:
+            half = centroid.halve(description.device(device))
+            for part in (0, 1):
+                instances += tswitch.device_instances(kit, half, f"{device}_{group}{part}", net(net_a, index),
+                                                      net(net_b, index), net(gate, index), body)
+        for device, net_a, net_b, gate, body in SHUNTS:
+            instances += tswitch.device_instances(kit, description.device(device), f"{device}_{group}",
+                                                  net(net_a, index), net(net_b, index), net(gate, index), body)
+
+    children = []
+    if logic is not None:
+        child = logic.netlist(f"{description.cell}_logic")
+        children.append(child)
+        instances.append({"name": "logic", "nodes": list(child["ports"]), "model": child["name"], "params": {}})
+    ports = PORTS if logic is not None else PORTS[:5] + gate_nets() + ["VDD", "VSS"]
+    return {"name": description.cell, "ports": ports, "instances": instances, "children": children}
+
+
+#----------------------------------------------------------------------
+# Layout helpers
+#----------------------------------------------------------------------
+
+def column_near(x):
+    return round(x / PITCH) * PITCH
+
+
+def landing(canvas, x, y, net_name, name, column=None):
+    """Via1 from met1 at (x, y) to a met2 pad that reaches a router column."""
+    column = column_near(x) if column is None else column
+    canvas.via("via1", x, y)
+    half = BUS_WIDTH / 2
+    box = canvas.box("met2", Box(min(x, column) - half, y - half, max(x, column) + half, y + half))
+    return Pin(net=net_name, box=box, name=name)
+
+
+def top_side(outer):
+    from embrik.layout.ring import TAP_WIDTH
+    return Box(outer.x0, outer.y1 - TAP_WIDTH, outer.x1, outer.y1)
+
+
+def ring_pin(canvas, side, net_name, name, fraction=0.75):
+    """Landing on a horizontal ring side, at a router column part way along it."""
+    x = column_near(side.x0 + fraction * side.width)
+    x = min(max(x, column_near(side.x0 + PITCH)), column_near(side.x1 - PITCH))
+    return landing(canvas, x, side.yc, net_name, name, column=x)
+
+
+def place(top, cell, dx, dy):
+    top.insert(db.CellInstArray(cell.cell_index(), db.Trans(nm(dx), nm(dy))))
+
+
+#----------------------------------------------------------------------
+# Layout
+#----------------------------------------------------------------------
+
+def layout(description, logic=None):
+    kit = description.kit
+    target = db.Layout()
+    target.dbu = 0.001
+    top = target.create_cell(description.cell)
+    canvas = Canvas(target, top, kit)
+    pins = {}
+
+    def add(pin):
+        pins.setdefault(pin.net, []).append(pin)
+
+    # switch rows from the bottom up
+    rows = []
+    y = 0.0
+    pmos = []
+    for device, net_a, net_b, gate, body in reversed(SERIES[:2] + SHUNTS + SERIES[2:]):
+        size = description.device(device)
+        if device.startswith("shunt"):
+            placed = []
+            x = 0.0
+            for index, group in enumerate(CHANNELS):
+                block = switch_generator.draw(target, kit, f"{description.cell}_{group}_{device}", size)
+                dx = snap(x - block.outline.x0)
+                dy = snap(y - block.outline.y0)
+                place(top, block.cell, dx, dy)
+                placed.append((index, group, block, dx, dy))
+                x += block.outline.width + (1.3 if size.kind == "pmos" else SLOT_GAP)
+            for index, group, block, dx, dy in placed:
+                shift = lambda box: box.moved(dx, dy)
+                add(Pin(net(net_a, index), shift(block.mos.rail_a), f"{device} {group} a"))
+                add(Pin(net(net_b, index), shift(block.mos.rail_b), f"{device} {group} b"))
+                strap = shift(block.mos.gate_strap)
+                add(landing(canvas, strap.xc, strap.yc, net(gate, index), f"{device} {group} gate"))
+                add(ring_pin(canvas, top_side(shift(block.ring.outer)), body, f"{device} {group} ring"))
+                if size.kind == "pmos":
+                    pmos.append(shift(block.outline))
+            height = max(block.outline.height for _, _, block, _, _ in placed)
+        else:
+            gap = 1.3 if size.kind == "pmos" else SLOT_GAP
+            row = centroid.draw_row(target, kit, f"{description.cell}_{device}",
+                                    {group: size for group in CHANNELS}, gap, origin_x=0.0, origin_y=y)
+            for instance in row.instances:
+                top.insert(instance)
+            for half in row.placed:
+                index = CHANNELS.index(half.group)
+                target.rename_cell(half.cell.cell_index(), f"{description.cell}_{half.group}{half.half}_{device}")
+                label = f"{device} {half.group}{half.half}"
+                add(Pin(net(net_a, index), half.rail_a, f"{label} a"))
+                add(Pin(net(net_b, index), half.rail_b, f"{label} b"))
+                strap = half.gate_strap
+                add(landing(canvas, strap.xc, strap.yc, net(gate, index), f"{label} gate"))
+                add(ring_pin(canvas, top_side(half.ring), body, f"{label} ring"))
+                if size.kind == "pmos":
+                    pmos.append(half.outline)
+            rows.append(row)
+            height = row.outline.height
+        y = snap(y + height + (WELL_GAP if device == "shunt_n" else ROW_GAP))
+
+    # one nwell over the PMOS rows
+    well = pmos[0]
+    for box in pmos[1:]:
+        well = well.union(box)
+    canvas.box("nwell", well)
+    array_top = y - ROW_GAP
+    array_right = max(box.x1 for box in canvas_extent_boxes(rows, pmos))
+
+    # front ends above the array
+    series = description.device("series_r")
+    x = 0.0
+    base = snap(array_top + FRONT_GAP)
+    for index, group in enumerate(CHANNELS):
+        resistor_cell = target.create_cell(f"{description.cell}_{group}_series_r")
+        resistor = resistor_generator.draw(Canvas(target, resistor_cell, kit), series.width, series.length)
+        lower = clamp_generator.draw(target, kit, f"{description.cell}_{group}_clamp_n", description.device("clamp_n"))
+        upper = clamp_generator.draw(target, kit, f"{description.cell}_{group}_clamp_p", description.device("clamp_p"))
+        width = max(lower.outline.width, upper.outline.width, resistor.extent.width)
+        axis = x + width / 2
+
+        lower_dx, lower_dy = snap(axis - lower.outline.xc), snap(base - lower.outline.y0)
+        lower_top = base + lower.outline.height
+        resistor_dx = snap(axis - resistor.extent.xc)
+        resistor_dy = snap(lower_top + CLAMP_GAP - resistor.extent.y0)
+        resistor_top = resistor_dy + resistor.extent.y1
+        upper_dx, upper_dy = snap(axis - upper.outline.xc), snap(resistor_top + CLAMP_GAP - upper.outline.y0)
+        place(top, lower.cell, lower_dx, lower_dy)
+        place(top, resistor_cell, resistor_dx, resistor_dy)
+        place(top, upper.cell, upper_dx, upper_dy)
+
+        # pad bus through both clamp plates and the upper head
+        bottom_head = resistor.bottom.moved(resistor_dx, resistor_dy)
+        top_head = resistor.top.moved(resistor_dx, resistor_dy)
+        lower_plate = lower.diode.plate.moved(lower_dx, lower_dy)
+        upper_plate = upper.diode.plate.moved(upper_dx, upper_dy)
+        pad_x = snap(top_head.x0 + 0.4)
+        bus = canvas.box("met2", Box(pad_x - BUS_WIDTH / 2, lower_plate.yc - 0.2,
+                                     pad_x + BUS_WIDTH / 2, upper_plate.yc + 0.2))
+        for level in (lower_plate.yc, top_head.yc, upper_plate.yc):
+            canvas.via("via1", pad_x, level)
+        canvas.pin("met2", f"IN{index}", Box(bus.x0, top_head.yc + 0.6, bus.x1, top_head.yc + 1.0))
+
+        # resistor output and the clamp rings to the router
+        out_x = column_near(bottom_head.x1 - 0.6)
+        add(landing(canvas, out_x, bottom_head.yc, net("X", index), f"series_r {group}", column=out_x))
+        for clamp, dx, dy, inner_net, outer_net in ((lower, lower_dx, lower_dy, "VSS", "VDD"),
+                                                   (upper, upper_dx, upper_dy, "VDD", "VSS")):
+            inner = clamp.inner.sides["top"].moved(dx, dy)
+            outer = clamp.outer.sides["top"].moved(dx, dy)
+            add(ring_pin(canvas, inner, inner_net, f"{clamp.name} inner ring", fraction=0.9))
+            add(ring_pin(canvas, outer, outer_net, f"{clamp.name} outer ring", fraction=0.7))
+        x = snap(x + width + 1.6)
+    front_right = x
+
+    # ports at the array's sides
+    side_y = column_near(array_top / 2)
+    right = column_near(max(array_right, front_right) + 2.0)
+    out_pad = canvas.box("met2", Box(right - 0.2, side_y - 0.2, right + 0.6, side_y + 0.2))
+    add(Pin("OUT", out_pad, "OUT port"))
+    canvas.pin("met2", "OUT", out_pad)
+    left = column_near(-2.4)
+    for offset, supply in ((0.0, "VDD"), (-1.6, "VSS")):
+        pad = canvas.box("met2", Box(left - 0.6, side_y + offset - 0.2, left + 0.2, side_y + offset + 0.2))
+        add(Pin(supply, pad, f"{supply} port"))
+        canvas.pin("met2", supply, pad)
+
+    # gate lines: the logic's outputs, or ports below the array for now
+    bottom = -3.2
+    if logic is None:
+        for position, name in enumerate(gate_nets()):
+            column = column_near(position * 2 * PITCH)
+            pad = canvas.box("met2", Box(column - 0.2, bottom - 0.2, column + 0.2, bottom + 0.6))
+            add(Pin(name, pad, f"{name} port"))
+            canvas.pin("met2", name, pad)
+
+    # router over the whole block
+    extent = canvas.extent
+    for cell_box in block_extents(top, target):
+        extent = extent.union(cell_box)
+    area = Box(column_near(extent.x0 - MARGIN), column_near(extent.y0 - MARGIN),
+               column_near(extent.x1 + MARGIN), column_near(extent.y1 + MARGIN))
+    router = Router(kit, area, pitch=PITCH, width=BUS_WIDTH)
+    for name, net_pins in sorted(pins.items()):
+        router.add_net(name, net_pins)
+    router.route()
+    router.draw(canvas)
+    return target
+
+
+def canvas_extent_boxes(rows, pmos):
+    boxes = [row.outline for row in rows] + list(pmos)
+    return boxes
+
+
+def block_extents(top, layout):
+    boxes = []
+    for instance in top.each_inst():
+        box = instance.bbox()
+        boxes.append(Box(box.left * layout.dbu, box.bottom * layout.dbu, box.right * layout.dbu,
+                         box.top * layout.dbu))
+    return boxes
