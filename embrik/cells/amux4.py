@@ -4,11 +4,12 @@
 
 import klayout.db as db
 
-from embrik.cells import tswitch
+from embrik.cells import logic, tswitch
 from embrik.description import DescriptionError
 from embrik.layout import centroid
 from embrik.layout import clamp as clamp_generator
 from embrik.layout import diode as diode_generator
+from embrik.layout import gates as gate_generator
 from embrik.layout import resistor as resistor_generator
 from embrik.layout import switch as switch_generator
 from embrik.layout.canvas import Box, Canvas, nm, snap
@@ -54,7 +55,7 @@ def gate_nets():
     return [net(gate, index) for index in range(len(CHANNELS)) for gate in GATES]
 
 
-def netlist(description, logic=None):
+def netlist(description):
     kit = description.kit
     clamp_n = description.device("clamp_n")
     clamp_p = description.device("clamp_p")
@@ -86,13 +87,9 @@ def netlist(description, logic=None):
             instances += tswitch.device_instances(kit, description.device(device), f"{device}_{group}",
                                                   net(net_a, index), net(net_b, index), net(gate, index), body)
 
-    children = []
-    if logic is not None:
-        child = logic.netlist(f"{description.cell}_logic")
-        children.append(child)
-        instances.append({"name": "logic", "nodes": list(child["ports"]), "model": child["name"], "params": {}})
-    ports = PORTS if logic is not None else PORTS[:5] + gate_nets() + ["VDD", "VSS"]
-    return {"name": description.cell, "ports": ports, "instances": instances, "children": children}
+    child = logic.netlist(f"{description.cell}_logic")
+    instances.append({"name": "logic", "nodes": list(child["ports"]), "model": child["name"], "params": {}})
+    return {"name": description.cell, "ports": PORTS, "instances": instances, "children": [child]}
 
 
 #----------------------------------------------------------------------
@@ -132,7 +129,7 @@ def place(top, cell, dx, dy):
 # Layout
 #----------------------------------------------------------------------
 
-def layout(description, logic=None):
+def layout(description):
     kit = description.kit
     target = db.Layout()
     target.dbu = 0.001
@@ -246,7 +243,7 @@ def layout(description, logic=None):
 
     # ports at the array's sides
     side_y = column_near(array_top / 2)
-    right = column_near(max(array_right, front_right) + 2.0)
+    right = column_near(array_right + 2.4)
     out_pad = canvas.box("met2", Box(right - 0.2, side_y - 0.2, right + 0.6, side_y + 0.2))
     add(Pin("OUT", out_pad, "OUT port"))
     canvas.pin("met2", "OUT", out_pad)
@@ -256,14 +253,8 @@ def layout(description, logic=None):
         add(Pin(supply, pad, f"{supply} port"))
         canvas.pin("met2", supply, pad)
 
-    # gate lines: the logic's outputs, or ports below the array for now
-    bottom = -3.2
-    if logic is None:
-        for position, name in enumerate(gate_nets()):
-            column = column_near(position * 2 * PITCH)
-            pad = canvas.box("met2", Box(column - 0.2, bottom - 0.2, column + 0.2, bottom + 0.6))
-            add(Pin(name, pad, f"{name} port"))
-            canvas.pin("met2", name, pad)
+    # decoder and sequencers in rows below the array
+    place_logic(target, top, canvas, kit, description.cell, array_right, add)
 
     # router over the whole block
     extent = canvas.extent
@@ -291,3 +282,38 @@ def block_extents(top, layout):
         boxes.append(Box(box.left * layout.dbu, box.bottom * layout.dbu, box.right * layout.dbu,
                          box.top * layout.dbu))
     return boxes
+
+
+def place_logic(target, top, canvas, kit, name, width, add):
+    """Gate rows under the array, each gate on the router's grid."""
+    cells = {}
+    height = gate_generator.HEIGHT
+    row_pitch = column_near(height + 1.6)
+    x, row = 0.0, 0
+    ports = {"S0": None, "S1": None, "EN": None}
+    first_in_row = True
+    for instance, kind, inputs, output, wn, wp, length in logic.gates():
+        size = logic.size_of(kind, wn, wp, length)
+        if size not in cells:
+            cells[size] = gate_generator.draw_gate(target, kit, kind, f"{name}_logic_{size}", wn, wp, length,
+                                                   labels=False)
+        gate = cells[size]
+        if x + gate.width > width and x > 0:
+            x, row, first_in_row = 0.0, row + 1, True
+        y = -row_pitch * (row + 1) - column_near(ROW_GAP)
+        place(top, gate.cell, x, y)
+
+        for pin, net_name in zip(["A", "B", "C"], inputs):
+            box = gate.pins[pin].moved(x, y)
+            add(Pin(net_name, box, f"{instance} {pin}"))
+            if net_name in ports and ports[net_name] is None:
+                ports[net_name] = box
+        add(Pin(output, gate.pins["Y"].moved(x, y), f"{instance} Y"))
+        if first_in_row:
+            for supply in ("VDD", "VSS"):
+                add(Pin(supply, gate.pins[supply].moved(x, y), f"{instance} {supply}"))
+            first_in_row = False
+        x = column_near(x + gate.width)
+
+    for port, box in ports.items():
+        canvas.pin("met2", port, box)

@@ -1,5 +1,7 @@
-* falling.sp: channel stand-in whose resistance falls with the input
-.subckt channel in m out t1 t1b sh shb t2 t2b vdd vss
-Rm in m 1
-Bpath m out I = V(m, out) / (1000 + 1000 * (1.8 - V(in)))
-.ends channel
+* falling.sp: amux4 stand-in whose resistance falls with the input
+.subckt amux4 in0 in1 in2 in3 out s0 s1 en vdd vss
+B0 in0 out I = V(in0, out) / (1000 + 1000 * (1.8 - V(in0))) * (V(s0) < 0.9 ? 1 : 0) * (V(s1) < 0.9 ? 1 : 0)
+B1 in1 out I = V(in1, out) / (1000 + 1000 * (1.8 - V(in1))) * (V(s0) > 0.9 ? 1 : 0) * (V(s1) < 0.9 ? 1 : 0)
+B2 in2 out I = V(in2, out) / (1000 + 1000 * (1.8 - V(in2))) * (V(s0) < 0.9 ? 1 : 0) * (V(s1) > 0.9 ? 1 : 0)
+B3 in3 out I = V(in3, out) / (1000 + 1000 * (1.8 - V(in3))) * (V(s0) > 0.9 ? 1 : 0) * (V(s1) > 0.9 ? 1 : 0)
+.ends amux4

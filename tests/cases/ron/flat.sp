@@ -1,5 +1,7 @@
-* flat.sp: channel stand-in of two fixed resistors, 1990 ohm in all
-.subckt channel in m out t1 t1b sh shb t2 t2b vdd vss
-R1 in m 1000
-R2 m out 990
-.ends channel
+* flat.sp: amux4 stand-in with fixed channel resistances
+.subckt amux4 in0 in1 in2 in3 out s0 s1 en vdd vss
+B0 in0 out I = V(in0, out) / (1000) * (V(s0) < 0.9 ? 1 : 0) * (V(s1) < 0.9 ? 1 : 0)
+B1 in1 out I = V(in1, out) / (1500) * (V(s0) > 0.9 ? 1 : 0) * (V(s1) < 0.9 ? 1 : 0)
+B2 in2 out I = V(in2, out) / (1990) * (V(s0) < 0.9 ? 1 : 0) * (V(s1) > 0.9 ? 1 : 0)
+B3 in3 out I = V(in3, out) / (1200) * (V(s0) > 0.9 ? 1 : 0) * (V(s1) > 0.9 ? 1 : 0)
+.ends amux4
