@@ -48,7 +48,7 @@ checks: cells
 	    folder=build/$$kit/$$cell; \
 	    $(PY) -m embrik.checks.dummies $$folder/$$cell.gds $$description > $$folder/dummies.txt; \
 	    result=$$?; cat $$folder/dummies.txt; [ $$result -eq 0 ] || status=1; \
-	    $(PY) -m embrik.checks.rings $$folder/$$cell.gds > $$folder/rings.txt; \
+	    $(PY) -m embrik.checks.rings $$folder/$$cell.gds --description $$description > $$folder/rings.txt; \
 	    result=$$?; cat $$folder/rings.txt; [ $$result -eq 0 ] || status=1; \
 	done; exit $$status
 

@@ -11,9 +11,9 @@ architecture) and what became of it. The plan's review before design work
 found eleven faults, DR1 to DR11 of the design review of the plan, and the
 plan was fixed as stated there. A second review of the plan raised three
 more cases, two of which were run as short schematic decks on SKY130. The
-project stands at step 2 of the architecture, section 8, with the tswitch
-and channel cells drawn and through DRC, LVS and extraction, so most rows
-name the later step that will cover them.
+project stands at step 3 of the architecture, section 8, with the tswitch,
+channel and amux4 cells drawn and through DRC, LVS and extraction, so most
+rows name the later step that will cover them.
 
 1 Findings of the plan's review
 ===============================
@@ -73,9 +73,10 @@ ideal drivers and no layout.
        close and first to open. TG2 is narrow with slow edges, antiphase
        dummies on OUT are tried, and charge limits TG2's width in the
        sizing study (architecture, sections 1.1, 3.3 and 3.4).
-     - The separate gate lines are in tswitch now. Step 3 builds the
-       sequencer, and step 4 the qinj bench at 0, VDD/2 and VDD on every
-       edge and corner.
+     - The sequencer of amux4 drives the three gate lines in this order,
+       and the seq bench holds each step and the break-before-make gap to
+       at least 1 ns at every corner on the extracted block. The qinj
+       bench at 0, VDD/2 and VDD on every edge is step 4.
    * - DR5
      - SKY130 ff_hot, S1 = S0 = 1, EN high. 9 um of off pfet_01v8 at
        L = 0.15 um leaks 510 nA, which with a 500 nA follower passes the
@@ -84,8 +85,9 @@ ideal drivers and no layout.
      - Logic, body switches and mirrors use L of 0.5 um or more on SKY130,
        and the supply budget is a table per item (architecture, sections
        1.2 and 3.5).
-     - Not built yet. Step 3, decoder at L of 0.5 um or more, and step 4,
-       supply bench at ff_hot on every address.
+     - The decoder and sequencer gates are drawn at L of 0.5 um or more
+       (tests/test_logic.py checks every transistor). The supply bench at
+       ff_hot on every address is step 4.
    * - DR6
      - SKY130 tt, pad 2 at -0.5 V with every shunt on one guard. The
        follower would need 73 uA, the guard falls to -0.38 V and the

@@ -257,3 +257,43 @@ def test_several_top_cells(tmp_path):
 
 def test_unknown_top_cell(tswitch):
     unable(run(tswitch, "--top", "nocell"), "no cell nocell")
+
+
+#----------------------------------------------------------------------
+# Switches named by a description
+#----------------------------------------------------------------------
+
+AMUX4 = Path(__file__).resolve().parent.parent / "cells" / "sky130" / "amux4.yaml"
+
+
+@pytest.fixture(scope="module")
+def amux4(tmp_path_factory):
+    return build(AMUX4, out_root=tmp_path_factory.mktemp("amux4")) / "amux4.gds"
+
+
+def test_amux4_logic_is_listed_not_judged(amux4):
+    result = run(amux4, "--description", str(AMUX4))
+    assert result.returncode == 0, result.stdout
+    verdict = result.stdout.splitlines()[-1]
+    assert verdict.startswith("ring check: PASS (56 devices, ") and "logic devices not judged" in verdict
+
+
+def test_amux4_without_description_judges_logic(amux4):
+    devices = check(amux4)
+    failing = [device for device in devices if device.faults]
+    assert failing and all(any("_logic_" in cell for cell in device.cells) for device in failing)
+
+
+def test_amux4_ring_gap_on_a_switch_half(amux4, tmp_path):
+    patched = sketches.cut_ring_side(amux4, tmp_path / "gap.gds", "amux4_A0_tg2_n", "left")
+    result = run(patched, "--description", str(AMUX4))
+    assert result.returncode == 1
+    assert any("amux4_A0_tg2_n" in line and "no closed ring" in line for line in result.stdout.splitlines())
+
+
+def test_garbled_description_cannot_run(amux4, tmp_path):
+    garbled = tmp_path / "garbled.yaml"
+    garbled.write_text("cell: [amux4\n")
+    result = run(amux4, "--description", str(garbled))
+    assert result.returncode == 2
+    assert "garbled YAML" in result.stderr

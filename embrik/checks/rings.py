@@ -10,6 +10,8 @@ from pathlib import Path
 
 import klayout.db as db
 
+from embrik import description as description_module
+from embrik.description import DescriptionError
 from embrik.kits import KitError, load_kit
 
 KIT    = "sky130"
@@ -318,10 +320,13 @@ def report(devices):
         lines.append(f"{device_text(device)}: {'; '.join(rings) or 'no ring'}")
 
     failing = [device for device in devices if device.faults]
+    judged = [device for device in devices if not device.kind.startswith("logic")]
+    logic = len(devices) - len(judged)
+    skipped = f", {logic} logic devices not judged" if logic else ""
     if not failing:
-        lines.append(f"ring check: PASS ({len(devices)} devices)")
+        lines.append(f"ring check: PASS ({len(judged)} devices{skipped})")
         return lines
-    lines.append(f"ring check: FAIL ({len(failing)} of {len(devices)} devices)")
+    lines.append(f"ring check: FAIL ({len(failing)} of {len(judged)} devices{skipped})")
     for device in failing:
         for fault in device.faults:
             lines.append(f"  {device_text(device)}: {fault}")
@@ -332,8 +337,19 @@ def report(devices):
 # Check
 #----------------------------------------------------------------------
 
-def check(path, top_name=None):
-    """Devices of a GDS with their rings and faults, raising CheckError if it cannot run."""
+def is_switch(device, switches):
+    """With a description, only cells named after its devices hold switches and clamps."""
+    if switches is None:
+        return True
+    return any(cell.endswith(f"_{name}") for cell in device.cells for name in switches)
+
+
+def check(path, top_name=None, switches=None):
+    """Devices of a GDS with their rings and faults, raising CheckError if it cannot run.
+
+    switches, when given, holds the device names of a description. A MOS
+    whose cell is named after none of them is logic, and is listed but
+    not judged, because only switches and clamps need a guard ring."""
     try:
         kit = load_kit(KIT)
     except KitError as error:
@@ -346,7 +362,12 @@ def check(path, top_name=None):
         raise CheckError(f"{path} has no MOS or clamp diode under cell {top.name}")
     for device in devices:
         find_rings(device, shapes, layout.dbu)
-        device.faults = judge(device)
+        if is_switch(device, switches):
+            device.faults = judge(device)
+        else:
+            device.kind = f"logic {device.kind}"
+    if switches is not None and all(device.kind.startswith("logic") for device in devices):
+        raise CheckError(f"{path} has no cell named after a device of the description")
     devices.sort(key=lambda device: (device.box.left, device.box.bottom))
     return devices
 
@@ -357,9 +378,17 @@ def main(argv=None):
                                                  "sits in closed, contacted and strapped guard rings.")
     parser.add_argument("gds")
     parser.add_argument("--top", help="top cell, when the GDS holds several")
+    parser.add_argument("--description", help="cell description; MOS in cells named after none of its "
+                                              "devices are logic and are not judged")
     arguments = parser.parse_args(argv)
     try:
-        devices = check(arguments.gds, arguments.top)
+        switches = None
+        if arguments.description:
+            try:
+                switches = sorted(description_module.load(arguments.description).devices)
+            except DescriptionError as error:
+                raise CheckError(str(error)) from None
+        devices = check(arguments.gds, arguments.top, switches)
     except CheckError as error:
         print(f"ring check: cannot run, {error}", file=sys.stderr)
         return 2
