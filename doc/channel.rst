@@ -134,16 +134,7 @@ step 4.
 7 Faults
 ========
 
-Two faults of the specification are planted against the channel, each a
-patch that signoff applies to a copy of the project.
-
-==============  ===============================  =====================================
-Fault           Patch                            Result in the run of section 6
-==============  ===============================  =====================================
-narrow_series   TG1 fingers cut from 5.0 um      not caught, because spec:ron fails
-                to 1.665 um                      without the fault too. Listed in
-                                                 signoff/pending until ron is met.
-ring_gap        left segment of the tg2_n ring   caught, ``make checks`` exits
-                cut away                         non-zero and prints
-                                                 ``ring check: FAIL``
-==============  ===============================  =====================================
+The faults of the specification are planted against the amux4 block and
+listed in the amux4 datasheet, section 6. The ring_gap patch cuts the
+left segment of the tg2_n ring in the channel and in the tswitch, and
+``make checks`` fails on both.

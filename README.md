@@ -1,6 +1,6 @@
 # embrik
 
-embrik draws the analog I/O corner of sensor chips on SKY130 and IHP SG13G2. Each cell is described once in YAML (cells/KIT/CELL.yaml), and the project's own klayout.db generators and netlist writer turn the description into a GDS and a SPICE netlist under build/. The first block is amux4, a 4:1 analog input multiplexer with T-switch channels, pad clamps and series resistors. Its channel and the channel's T-switch are drawn on SKY130 today.
+embrik draws the analog I/O corner of sensor chips on SKY130 and IHP SG13G2. Each cell is described once in YAML (cells/KIT/CELL.yaml), and the project's own klayout.db generators and netlist writer turn the description into a GDS and a SPICE netlist under build/. The first block is amux4, a 4:1 analog input multiplexer with T-switch channels, pad clamps and series resistors. The whole block, its channel and the channel's T-switch are drawn on SKY130 today.
 
 ## 1 Quick start
 
@@ -44,7 +44,7 @@ The folders below hold the project.
 
 ## 4 Status
 
-The tswitch and channel cells pass DRC, LVS and extraction on SKY130, and their figures are in doc/tswitch.rst and doc/channel.rst. `make checks` runs the project's dummy and ring checks on every built cell. Every row of the specification that is not met or not built yet stands in signoff/pending with its reason, and doc/design_review.rst lists the faults found in the plan and what covers them.
+The amux4, channel and tswitch cells pass DRC, LVS and extraction on SKY130, and their figures are in doc/amux4.rst, doc/channel.rst and doc/tswitch.rst. `make checks` runs the project's dummy and ring checks on every built cell. Every row of the specification that is not met or not built yet stands in signoff/pending with its reason, and doc/design_review.rst lists the faults found in the plan and what covers them.
 
 ## 5 Cell descriptions
 
