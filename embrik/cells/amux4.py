@@ -13,11 +13,11 @@ from embrik.layout import gates as gate_generator
 from embrik.layout import resistor as resistor_generator
 from embrik.layout import switch as switch_generator
 from embrik.layout.canvas import Box, Canvas, nm, snap
+from embrik.layout.ring import TAP_WIDTH
 from embrik.layout.router import Pin, Router
 
 CHANNELS = ["A", "B", "C", "D"]
 PORTS    = ["IN0", "IN1", "IN2", "IN3", "OUT", "S0", "S1", "EN", "VDD", "VSS"]
-GATES    = ["T1", "T1B", "SH", "SHB", "T2", "T2B"]
 
 PITCH      = 0.8
 ROW_GAP    = 1.6
@@ -25,6 +25,7 @@ WELL_GAP   = 2.4
 FRONT_GAP  = 3.2
 CLAMP_GAP  = 1.0
 SLOT_GAP   = 0.9
+WELL_SLOT  = 1.3     # over the 1.27 um nwell spacing of nwell.2a
 BUS_WIDTH  = 0.40
 MARGIN     = 2.4
 
@@ -50,10 +51,6 @@ def net(prefix, index):
 #----------------------------------------------------------------------
 # Netlist
 #----------------------------------------------------------------------
-
-def gate_nets():
-    return [net(gate, index) for index in range(len(CHANNELS)) for gate in GATES]
-
 
 def netlist(description):
     kit = description.kit
@@ -110,7 +107,6 @@ def landing(canvas, x, y, net_name, name, column=None):
 
 
 def top_side(outer):
-    from embrik.layout.ring import TAP_WIDTH
     return Box(outer.x0, outer.y1 - TAP_WIDTH, outer.x1, outer.y1)
 
 
@@ -155,19 +151,18 @@ def layout(description):
                 dy = snap(y - block.outline.y0)
                 place(top, block.cell, dx, dy)
                 placed.append((index, group, block, dx, dy))
-                x += block.outline.width + (1.3 if size.kind == "pmos" else SLOT_GAP)
+                x += block.outline.width + (WELL_SLOT if size.kind == "pmos" else SLOT_GAP)
             for index, group, block, dx, dy in placed:
-                shift = lambda box: box.moved(dx, dy)
-                add(Pin(net(net_a, index), shift(block.mos.rail_a), f"{device} {group} a"))
-                add(Pin(net(net_b, index), shift(block.mos.rail_b), f"{device} {group} b"))
-                strap = shift(block.mos.gate_strap)
+                add(Pin(net(net_a, index), block.mos.rail_a.moved(dx, dy), f"{device} {group} a"))
+                add(Pin(net(net_b, index), block.mos.rail_b.moved(dx, dy), f"{device} {group} b"))
+                strap = block.mos.gate_strap.moved(dx, dy)
                 add(landing(canvas, strap.xc, strap.yc, net(gate, index), f"{device} {group} gate"))
-                add(ring_pin(canvas, top_side(shift(block.ring.outer)), body, f"{device} {group} ring"))
+                add(ring_pin(canvas, top_side(block.ring.outer.moved(dx, dy)), body, f"{device} {group} ring"))
                 if size.kind == "pmos":
-                    pmos.append(shift(block.outline))
+                    pmos.append(block.outline.moved(dx, dy))
             height = max(block.outline.height for _, _, block, _, _ in placed)
         else:
-            gap = 1.3 if size.kind == "pmos" else SLOT_GAP
+            gap = WELL_SLOT if size.kind == "pmos" else SLOT_GAP
             row = centroid.draw_row(target, kit, f"{description.cell}_{device}",
                                     {group: size for group in CHANNELS}, gap, origin_x=0.0, origin_y=y)
             for instance in row.instances:
@@ -222,11 +217,8 @@ def layout(description):
         top_head = resistor.top.moved(resistor_dx, resistor_dy)
         lower_plate = lower.diode.plate.moved(lower_dx, lower_dy)
         upper_plate = upper.diode.plate.moved(upper_dx, upper_dy)
-        pad_x = snap(top_head.x0 + 0.4)
-        bus = canvas.box("met2", Box(pad_x - BUS_WIDTH / 2, lower_plate.yc - 0.2,
-                                     pad_x + BUS_WIDTH / 2, upper_plate.yc + 0.2))
-        for level in (lower_plate.yc, top_head.yc, upper_plate.yc):
-            canvas.via("via1", pad_x, level)
+        bus = clamp_generator.pad_bus(canvas, f"{description.cell} channel {group}", top_head, lower_plate,
+                                      upper_plate, BUS_WIDTH)
         canvas.pin("met2", f"IN{index}", Box(bus.x0, top_head.yc + 0.6, bus.x1, top_head.yc + 1.0))
 
         # resistor output and the clamp rings to the router
@@ -239,7 +231,6 @@ def layout(description):
             add(ring_pin(canvas, inner, inner_net, f"{clamp.name} inner ring", fraction=0.9))
             add(ring_pin(canvas, outer, outer_net, f"{clamp.name} outer ring", fraction=0.7))
         x = snap(x + width + 1.6)
-    front_right = x
 
     # ports at the array's sides
     side_y = column_near(array_top / 2)
@@ -271,8 +262,7 @@ def layout(description):
 
 
 def canvas_extent_boxes(rows, pmos):
-    boxes = [row.outline for row in rows] + list(pmos)
-    return boxes
+    return [row.outline for row in rows] + list(pmos)
 
 
 def block_extents(top, layout):

@@ -9,7 +9,7 @@ from embrik.description import DescriptionError
 from embrik.layout import clamp as clamp_generator
 from embrik.layout import diode as diode_generator
 from embrik.layout import resistor as resistor_generator
-from embrik.layout.canvas import Box, Canvas, LayoutError, nm, snap
+from embrik.layout.canvas import Box, Canvas, nm, snap
 
 PORTS = tswitch.PORTS
 
@@ -122,12 +122,7 @@ def layout(description):
     upper_plate = upper.diode.plate.moved(upper_dx, upper_dy)
 
     # pad bus from the n+ clamp to the p+ clamp through the upper head
-    pad_x = snap(top_head.x0 + 0.4)
-    if not (lower_plate.x0 + 0.2 <= pad_x <= lower_plate.x1 - 0.2 and upper_plate.x0 + 0.2 <= pad_x <= upper_plate.x1 - 0.2):
-        raise LayoutError(f"{description.cell}: the clamp plates do not reach the pad bus at x = {pad_x:.2f} um")
-    bus = canvas.box("met2", Box(pad_x - BUS_WIDTH / 2, lower_plate.yc - 0.2, pad_x + BUS_WIDTH / 2, upper_plate.yc + 0.2))
-    for y in (lower_plate.yc, top_head.yc, upper_plate.yc):
-        canvas.via("via1", pad_x, y)
+    bus = clamp_generator.pad_bus(canvas, description.cell, top_head, lower_plate, upper_plate, BUS_WIDTH)
 
     # resistor output to the T-switch input
     out_x = snap(bottom_head.x1 - 0.4)

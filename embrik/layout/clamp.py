@@ -6,7 +6,7 @@ from dataclasses import dataclass
 
 from embrik.layout import diode as diode_generator
 from embrik.layout import ring as ring_generator
-from embrik.layout.canvas import Box, Canvas, snap
+from embrik.layout.canvas import Box, Canvas, LayoutError, snap
 
 RING_CLEARANCE = 0.30
 WELL_GAP       = 0.30
@@ -46,3 +46,15 @@ def draw(layout, kit, name, size):
         outer_box = snapped(inner.well.grown(WELL_GAP))
         outer = ring_generator.draw(canvas, outer_box, "ptap")
     return Clamp(name=name, cell=cell, diode=diode, inner=inner, outer=outer)
+
+
+def pad_bus(canvas, name, head, lower_plate, upper_plate, width=0.40):
+    """Met2 bus from the n+ clamp plate to the p+ clamp plate through a resistor head."""
+    x = snap(head.x0 + 0.4)
+    for plate in (lower_plate, upper_plate):
+        if not plate.x0 + width / 2 <= x <= plate.x1 - width / 2:
+            raise LayoutError(f"{name}: the clamp plates do not reach the pad bus at x = {x:.2f} um")
+    bus = canvas.box("met2", Box(x - width / 2, lower_plate.yc - 0.2, x + width / 2, upper_plate.yc + 0.2))
+    for y in (lower_plate.yc, head.yc, upper_plate.yc):
+        canvas.via("via1", x, y)
+    return bus

@@ -2,7 +2,6 @@
 # plot.py: layout pictures of built cells
 #----------------------------------------------------------------------
 
-import os
 from pathlib import Path
 
 import klayout.lay as lay
