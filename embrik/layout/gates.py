@@ -8,8 +8,8 @@ from dataclasses import dataclass, field
 from embrik.layout.canvas import Box, Canvas, LayoutError, array, snap
 
 # Row geometry in um from the VSS rail centre. The rails and their taps
-# are centred on the cell's lower and upper edges, so rows are mirrored
-# to share a rail with the next row.
+# are centred on the cell's lower and upper edges, so a row is either
+# mirrored to share a rail with the next row or spaced apart from it.
 PITCH      = 0.80
 HEIGHT     = 4.00
 RAIL_WIDTH = 0.48
