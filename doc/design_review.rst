@@ -178,10 +178,13 @@ was run. No case was run on SG13G2.
        rail-bodied 10 um gate reads 121 kohm at ss_cold, so TG2 alone
        needs about 605 um for 2000 ohm. At L = 0.5 um such a gate leaks
        about 330 pA per channel and holds about 1000 fC against 50 fC.
-     - not built yet
-     - The sizing study of step 4 does not exist. The deck confirms the
-       case, since TG2 alone would need about 745 um for 2000 ohm with
-       rail bodies against about 37 um with tied bodies.
+     - still open, listed
+     - The deck confirms the case, since TG2 alone would need about 745 um
+       for 2000 ohm with rail bodies against about 37 um with tied bodies.
+       The drawn tswitch is attempt 1 with rail bodies and misses ron at
+       ss_cold. The fix belongs to the sizing study of step 4, which does
+       not exist yet; the rows spec:ron and study:channel_sizing in
+       signoff/pending hold the case.
    * - 3
      - The bandwidth bench names no DC input level, so its AC source sits
        at 0 V, where Ron may be half of its peak near mid-supply, and the
