@@ -2,17 +2,13 @@
 # amux4.py: 4:1 analog input multiplexer top cell
 #----------------------------------------------------------------------
 
-import klayout.db as db
-
-from embrik.cells import logic, tswitch
-from embrik.description import DescriptionError
+from embrik.cells import channel, logic, tswitch
 from embrik.layout import centroid
 from embrik.layout import clamp as clamp_generator
-from embrik.layout import diode as diode_generator
 from embrik.layout import gates as gate_generator
 from embrik.layout import resistor as resistor_generator
 from embrik.layout import switch as switch_generator
-from embrik.layout.canvas import Box, Canvas, nm, snap
+from embrik.layout.canvas import Box, Canvas, new_layout, place, snap
 from embrik.layout.ring import TAP_WIDTH
 from embrik.layout.router import Pin, Router
 
@@ -54,25 +50,9 @@ def net(prefix, index):
 
 def netlist(description):
     kit = description.kit
-    clamp_n = description.device("clamp_n")
-    clamp_p = description.device("clamp_p")
-    series = description.device("series_r")
-    if series.fingers != 1:
-        raise DescriptionError(description.path, "devices.series_r.fingers", "must be 1")
-    resistor_model = f"{series.model}_{series.width:.2f}".replace(".", "p")
-
     instances = []
     for index, group in enumerate(CHANNELS):
-        pad = f"IN{index}"
-
-        # front end
-        for size, nodes in ((clamp_n, ["VSS", pad]), (clamp_p, [pad, "VDD"])):
-            area, perimeter = diode_generator.area_and_perimeter(size.width, size.length)
-            for stripe in range(size.fingers):
-                instances.append({"name": f"{size.name}{index}_{stripe}", "nodes": nodes, "model": size.model,
-                                  "params": {"area": round(area, 6), "perim": round(perimeter, 6)}})
-        instances.append({"name": f"series_r{index}", "nodes": [pad, f"X{index}", "VSS"],
-                          "model": resistor_model, "params": {"l": series.length}})
+        instances += channel.front_end(description, f"IN{index}", f"X{index}", tag=str(index))
 
         # switch halves and shunts
         for device, net_a, net_b, gate, body in SERIES:
@@ -117,19 +97,13 @@ def ring_pin(canvas, side, net_name, name, fraction=0.75):
     return landing(canvas, x, side.yc, net_name, name, column=x)
 
 
-def place(top, cell, dx, dy):
-    top.insert(db.CellInstArray(cell.cell_index(), db.Trans(nm(dx), nm(dy))))
-
-
 #----------------------------------------------------------------------
 # Layout
 #----------------------------------------------------------------------
 
 def layout(description):
     kit = description.kit
-    target = db.Layout()
-    target.dbu = 0.001
-    top = target.create_cell(description.cell)
+    target, top = new_layout(description.cell)
     canvas = Canvas(target, top, kit)
     pins = {}
 

@@ -2,14 +2,12 @@
 # channel.py: amux4 channel of clamps, resistor and T-switch
 #----------------------------------------------------------------------
 
-import klayout.db as db
-
 from embrik.cells import tswitch
 from embrik.description import DescriptionError
 from embrik.layout import clamp as clamp_generator
 from embrik.layout import diode as diode_generator
 from embrik.layout import resistor as resistor_generator
-from embrik.layout.canvas import Box, Canvas, nm, snap
+from embrik.layout.canvas import Box, Canvas, new_layout, place, snap
 
 PORTS = tswitch.PORTS
 
@@ -22,24 +20,29 @@ BUS_WIDTH  = 0.40
 # Netlist
 #----------------------------------------------------------------------
 
-def netlist(description):
-    clamp_n = description.device("clamp_n")
-    clamp_p = description.device("clamp_p")
+def front_end(description, pad, node, tag=""):
+    """Instances of the clamps on a pad and the series resistor from the pad to node.
+
+    tag follows each device name, so that the front ends of a block stay apart."""
     series = description.device("series_r")
     if series.fingers != 1:
         raise DescriptionError(description.path, "devices.series_r.fingers", "must be 1")
-
     instances = []
-    for size, nodes in ((clamp_n, ["VSS", "IN"]), (clamp_p, ["IN", "VDD"])):
+    for name, nodes in (("clamp_n", ["VSS", pad]), ("clamp_p", [pad, "VDD"])):
+        size = description.device(name)
         area, perimeter = diode_generator.area_and_perimeter(size.width, size.length)
-        for index in range(size.fingers):
-            instances.append({"name": f"{size.name}_{index}", "nodes": nodes, "model": size.model,
+        for stripe in range(size.fingers):
+            instances.append({"name": f"{size.name}{tag}_{stripe}", "nodes": nodes, "model": size.model,
                               "params": {"area": round(area, 6), "perim": round(perimeter, 6)}})
     # the kit names each allowed width, as Magic extracts it
     model = f"{series.model}_{series.width:.2f}".replace(".", "p")
-    instances.append({"name": series.name, "nodes": ["IN", "X", "VSS"], "model": model,
+    instances.append({"name": f"{series.name}{tag}", "nodes": [pad, node, "VSS"], "model": model,
                       "params": {"l": series.length}})
+    return instances
 
+
+def netlist(description):
+    instances = front_end(description, "IN", "X")
     child = tswitch.netlist(description, name=f"{description.cell}_tswitch")
     instances.append({"name": "ts", "nodes": ["X"] + PORTS[1:], "model": child["name"], "params": {}})
     return {"name": description.cell, "ports": PORTS, "instances": instances, "children": [child]}
@@ -48,10 +51,6 @@ def netlist(description):
 #----------------------------------------------------------------------
 # Layout
 #----------------------------------------------------------------------
-
-def place(top, cell, dx, dy):
-    top.insert(db.CellInstArray(cell.cell_index(), db.Trans(nm(dx), nm(dy))))
-
 
 def stack(canvas, x, y):
     """Via1 and via2 on a met2 pad, from met1 up to met3."""
@@ -79,9 +78,7 @@ def shared_height(first, second):
 
 def layout(description):
     kit = description.kit
-    target = db.Layout()
-    target.dbu = 0.001
-    top = target.create_cell(description.cell)
+    target, top = new_layout(description.cell)
     canvas = Canvas(target, top, kit)
 
     # T-switch at the origin

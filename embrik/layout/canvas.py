@@ -15,6 +15,18 @@ def nm(value):
     return int(round(value / DBU))
 
 
+def new_layout(name):
+    """A layout in the project's database unit with one top cell of a name."""
+    layout = db.Layout()
+    layout.dbu = DBU
+    return layout, layout.create_cell(name)
+
+
+def place(top, cell, dx, dy):
+    """Places an instance of a cell in top, moved by dx and dy um."""
+    top.insert(db.CellInstArray(cell.cell_index(), db.Trans(nm(dx), nm(dy))))
+
+
 class Box:
     """An axis-aligned rectangle in um."""
 
