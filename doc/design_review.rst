@@ -195,7 +195,8 @@ was run. No case was run on SG13G2.
        1900 times at ss_cold.
 
 The figures below were printed by studies/review2/run.sh, run on
-2026-12-25. Every gate is built from 5 um fingers at L = 0.15 um unless
+2026-12-25 with the decks of commit 99e7bc6, which no later commit has
+changed. Every gate is built from 5 um fingers at L = 0.15 um unless
 stated, and the decks carry no junction areas or layout parasitics.
 
 .. list-table:: Table 3. Peak Ron of one transmission gate, ss, 1.62 V, -40 C (tg_width.sp)
