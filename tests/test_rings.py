@@ -226,7 +226,7 @@ def unable(result, words):
 
 
 def test_missing_gds(tmp_path):
-    unable(run(tmp_path / "absent.gds"), "is missing")
+    unable(run(tmp_path / "absent.gds"), "GDS file not found")
 
 
 def test_garbled_gds(tmp_path):

@@ -5,11 +5,11 @@
 import argparse
 import sys
 from dataclasses import dataclass, field
-from pathlib import Path
 
 import klayout.db as db
 
 from embrik import description as description_module
+from embrik.checks.gds import CheckError, find_top, read_layout
 from embrik.description import DescriptionError
 from embrik.layout.mos import DUMMY_DIFFUSION
 
@@ -34,10 +34,6 @@ LINKS = [
 ]
 
 
-class CheckError(Exception):
-    pass
-
-
 @dataclass
 class Measurement:
     device: str
@@ -58,19 +54,6 @@ class Measurement:
 # Inputs
 #----------------------------------------------------------------------
 
-def read_layout(path):
-    path = Path(path)
-    if not path.is_file():
-        raise CheckError(f"{path}: GDS file not found")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        reason = str(error).split(": ")[0]
-        raise CheckError(f"{path}: not a readable GDS ({reason})") from None
-    return layout
-
-
 def read_description(path):
     try:
         description = description_module.load(path)
@@ -79,20 +62,6 @@ def read_description(path):
     if not description.matched:
         raise CheckError(f"{path}: no matched group, so there is no device to check")
     return description
-
-
-def find_top(layout, name=None):
-    if name is not None:
-        if not layout.has_cell(name):
-            raise CheckError(f"top cell {name} is not in the GDS")
-        return layout.cell(name)
-    tops = layout.top_cells()
-    if not tops:
-        raise CheckError("the GDS holds no cell")
-    if len(tops) > 1:
-        names = ", ".join(sorted(cell.name for cell in tops))
-        raise CheckError(f"the GDS has {len(tops)} top cells ({names}), so --top must name one")
-    return tops[0]
 
 
 def device_cells(layout, top, device, names):
@@ -235,7 +204,7 @@ def measure(layout, cell, kit, device):
 def check(gds_path, description_path, top=None):
     layout = read_layout(gds_path)
     description = read_description(description_path)
-    top_cell = find_top(layout, top)
+    top_cell = find_top(layout, gds_path, top)
 
     names = list(dict.fromkeys(name for group in description.matched for name in group))
     measurements = []

@@ -6,11 +6,11 @@ import argparse
 import math
 import sys
 from dataclasses import dataclass, field
-from pathlib import Path
 
 import klayout.db as db
 
 from embrik import description as description_module
+from embrik.checks.gds import CheckError, find_top, read_layout
 from embrik.description import DescriptionError
 from embrik.kits import KitError, load_kit
 
@@ -35,10 +35,6 @@ UNKNOWN = {
     "MOS of unknown implant":   "implant and nwell match no MOS type",
     "diode of unknown implant": "implant and nwell match no clamp type",
 }
-
-
-class CheckError(Exception):
-    pass
 
 
 @dataclass
@@ -75,30 +71,6 @@ class Device:
 #----------------------------------------------------------------------
 # Reading the GDS
 #----------------------------------------------------------------------
-
-def read_layout(path, top_name=None):
-    path = Path(path)
-    if not path.is_file():
-        raise CheckError(f"{path} is missing")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except (RuntimeError, OSError) as error:
-        reason = str(error).split(" in Layout.read")[0].split(", in file:")[0]
-        raise CheckError(f"{path} is not a readable GDS ({reason})") from None
-
-    if top_name:
-        if not layout.has_cell(top_name):
-            raise CheckError(f"{path} has no cell {top_name}")
-        return layout, layout.cell(top_name)
-    tops = layout.top_cells()
-    if not tops:
-        raise CheckError(f"{path} has no top cell")
-    if len(tops) > 1:
-        names = ", ".join(cell.name for cell in tops)
-        raise CheckError(f"{path} has several top cells ({names}), name one with --top")
-    return layout, tops[0]
-
 
 def flat(layout, top, kit):
     """Merged shapes of each kit layer, flattened from the top cell."""
@@ -354,7 +326,8 @@ def check(path, top_name=None, switches=None):
         kit = load_kit(KIT)
     except KitError as error:
         raise CheckError(str(error)) from None
-    layout, top = read_layout(path, top_name)
+    layout = read_layout(path)
+    top = find_top(layout, path, top_name)
 
     shapes = flat(layout, top, kit)
     devices = find_devices(shapes, diff_by_cell(layout, top, kit), layout.dbu)
