@@ -12,7 +12,8 @@ import klayout.db as db
 import pytest
 import yaml
 
-from cases.dummy_layouts import Device, write
+from cases.dummy_faults import remove_first_dummy
+from cases.dummy_layouts import LENGTH, PITCH, Device, write
 from embrik.build import build
 from embrik.checks import dummies
 from embrik.description import load
@@ -132,6 +133,35 @@ def test_tg1_n_against_gds_coordinates(tswitch):
 
 
 #----------------------------------------------------------------------
+# Planted fault in the built tswitch
+#----------------------------------------------------------------------
+
+@pytest.mark.parametrize("side", ["left", "right"])
+def test_tswitch_without_first_dummy(tswitch, tmp_path, capsys, side):
+    original = tswitch.read_bytes()
+    faulty = tmp_path / "faulty.gds"
+    removed = remove_first_dummy(tswitch, faulty, TSWITCH, "tg2_n", side)
+    assert removed.width() == 150
+    assert tswitch.read_bytes() == original
+
+    fault = f"first dummy on the {side} at 0.860 um pitch, active pitch 0.430 um"
+    assert dummies.main([str(faulty), str(TSWITCH)]) == 1
+    output = capsys.readouterr().out
+    assert "dummy check: FAIL" in output
+    assert f"tg2_n in tswitch_tg2_n: {fault}" in output
+
+    measurements = dummies.check(faulty, TSWITCH)
+    faulty_device = only(measurements, "tg2_n")
+    assert faulty_device.faults == [fault]
+    assert (faulty_device.left, faulty_device.right) == (pytest.approx(2.005), pytest.approx(2.005))
+    passed = [measurement.device for measurement in measurements if measurement.passed]
+    assert passed == ["tg1_n", "tg1_p", "tg2_p"]
+
+    assert dummies.main([str(tswitch), str(TSWITCH)]) == 0
+    assert capsys.readouterr().out.rstrip().endswith("dummy check: PASS (4 devices)")
+
+
+#----------------------------------------------------------------------
 # Dummy diffusion limit
 #----------------------------------------------------------------------
 
@@ -238,6 +268,105 @@ def test_cell_named_for_a_longer_device(tmp_path):
     measurements = dummies.check(gds, description)
     assert [measurement.cell for measurement in measurements] == ["pair_m1"]
     assert measurements[0].passed
+
+
+#----------------------------------------------------------------------
+# First dummy pitch and length
+#----------------------------------------------------------------------
+
+@pytest.mark.parametrize("side, shift", [("left", (PITCH, 0.0)), ("right", (0.0, PITCH))])
+def test_first_dummy_a_pitch_too_far(tmp_path, capsys, side, shift):
+    gds = pair(tmp_path, m1=Device(shift=shift))
+    assert dummies.main([str(gds), str(PAIR)]) == 1
+    output = capsys.readouterr().out
+    assert f"m1 in pair_m1: first dummy on the {side} at 0.860 um pitch, active pitch 0.430 um" in output
+
+    measurement = only(dummies.check(gds, PAIR), "m1")
+    assert (measurement.left_dummies, measurement.right_dummies) == (2, 2)
+    assert measurement.left == pytest.approx(2.0) and measurement.right == pytest.approx(2.0)
+    assert measurement.faults == [f"first dummy on the {side} at 0.860 um pitch, active pitch 0.430 um"]
+
+
+@pytest.mark.parametrize("side", ["left", "right"])
+@pytest.mark.parametrize("offset, fault", [
+    (0.0,    None),
+    (0.001,  None),
+    (0.005,  "at 0.435 um pitch, active pitch 0.430 um"),
+    (-0.005, "at 0.425 um pitch, active pitch 0.430 um"),
+])
+def test_first_dummy_pitch_limit(tmp_path, side, offset, fault):
+    shift = (offset, 0.0) if side == "left" else (0.0, offset)
+    measurement = only(dummies.check(pair(tmp_path, m1=Device(shift=shift)), PAIR), "m1")
+    if fault:
+        assert measurement.faults == [f"first dummy on the {side} {fault}"]
+    else:
+        assert measurement.passed
+
+
+@pytest.mark.parametrize("side", ["left", "right"])
+@pytest.mark.parametrize("length, passes", [(0.30, False), (0.10, False), (0.152, False), (0.151, True)])
+def test_first_dummy_length(tmp_path, capsys, side, length, passes):
+    first_length = (length, LENGTH) if side == "left" else (LENGTH, length)
+    gds = pair(tmp_path, m2=Device(kind="pmos", first_length=first_length))
+    assert dummies.main([str(gds), str(PAIR)]) == (0 if passes else 1)
+    output = capsys.readouterr().out
+
+    measurement = only(dummies.check(gds, PAIR), "m2")
+    if passes:
+        assert measurement.passed
+    else:
+        fault = f"first dummy on the {side} is {length:.3f} um long, active gates 0.150 um"
+        assert measurement.faults == [fault]
+        assert f"m2 in pair_m2: {fault}" in output
+
+
+def test_first_dummies_wrong_on_both_sides(tmp_path):
+    gds = pair(tmp_path, m1=Device(shift=(PITCH, 0.0), first_length=(LENGTH, 0.30)))
+    assert only(dummies.check(gds, PAIR), "m1").faults == [
+        "first dummy on the left at 0.860 um pitch, active pitch 0.430 um",
+        "first dummy on the right is 0.300 um long, active gates 0.150 um",
+    ]
+
+
+@pytest.mark.parametrize("device, faults", [
+    # pitch from the first two dummies
+    (Device(fingers=1),                              []),
+    (Device(fingers=1, pitch=0.5),                   []),
+    (Device(fingers=1, shift=(PITCH, 0.0)),          ["first dummy on the left at 0.860 um pitch, "
+                                                      "active pitch 0.430 um"]),
+    (Device(fingers=1, shift=(0.0, 0.1)),            ["first dummy on the right at 0.530 um pitch, "
+                                                      "active pitch 0.430 um"]),
+
+    # smallest contacted pitch of the kit, 0.15 + 0.17 + 2 * 0.055 um
+    (Device(fingers=1, dummies=(1, 1)),              []),
+    (Device(fingers=1, dummies=(1, 1), pitch=0.5),   ["first dummy on the left at 0.500 um pitch, "
+                                                      "active pitch 0.430 um",
+                                                      "first dummy on the right at 0.500 um pitch, "
+                                                      "active pitch 0.430 um"]),
+
+    # one side from the dummies, the other from the kit
+    (Device(fingers=1, dummies=(2, 1), pitch=0.5),   ["first dummy on the right at 0.500 um pitch, "
+                                                      "active pitch 0.430 um"]),
+    (Device(fingers=1, dummies=(1, 2), pitch=0.5),   ["first dummy on the left at 0.500 um pitch, "
+                                                      "active pitch 0.430 um"]),
+])
+def test_single_finger_pitch(tmp_path, device, faults):
+    measurement = only(dummies.check(pair(tmp_path, m1=device), PAIR), "m1")
+    assert measurement.active == 1
+    assert measurement.faults == faults
+
+
+@pytest.mark.parametrize("shift, faults", [
+    ((0.0, 0.0),     []),
+    ((-0.07, -0.07), ["first dummy on the left at 0.430 um pitch, active pitch 0.500 um",
+                      "first dummy on the right at 0.430 um pitch, active pitch 0.500 um"]),
+])
+def test_pitch_from_the_active_gates(tmp_path, shift, faults):
+    # At -0.07 um the first dummies sit at the kit's contacted pitch, which
+    # does not count while two active gates give theirs.
+    device = Device(fingers=3, pitch=0.5, shift=shift)
+    measurement = only(dummies.check(pair(tmp_path, m1=device), PAIR), "m1")
+    assert measurement.faults == faults
 
 
 @pytest.mark.xfail(strict=True, reason="the check flattens only below the device cell, so a dummy tie "

@@ -14,6 +14,7 @@ from embrik.description import DescriptionError
 from embrik.layout.mos import DUMMY_DIFFUSION
 
 ROUNDING = 0.001     # um a measured side may fall short of DUMMY_DIFFUSION
+SLACK    = 1         # dbu a first dummy's pitch or length may differ by
 DRAWN    = ["nwell", "diff", "tap", "poly", "licon", "li", "mcon", "met1", "via1", "met2", "via2", "met3"]
 
 # Layer pairs joined wherever their shapes touch. Licon keeps only its
@@ -151,6 +152,32 @@ def gate_boxes(cell, island, gates, dbu):
     return frame, sorted(boxes, key=lambda box: box.left)
 
 
+def active_pitch(inner, outer, kit, dbu):
+    """Pitch of the active gates in dbu, from the dummies or the kit with one active gate."""
+    if len(inner) > 1:
+        return abs(inner[-1].left - inner[-2].left)
+    if len(outer) > 1:
+        return abs(outer[1].left - outer[0].left)
+    return inner[-1].width() + round((kit.rule("licon.1") + 2 * kit.rule("licon.11")) / dbu)
+
+
+def first_dummy_faults(side, inner, outer, kit, dbu):
+    """Faults of the dummy next to the outermost active gate on one side."""
+    outermost, first = inner[-1], outer[0]
+    faults = []
+
+    pitch = abs(first.left - outermost.left)
+    reference = active_pitch(inner, outer, kit, dbu)
+    if abs(pitch - reference) > SLACK:
+        faults.append(f"first dummy on the {side} at {pitch * dbu:.3f} um pitch, "
+                      f"active pitch {reference * dbu:.3f} um")
+
+    if abs(first.width() - outermost.width()) > SLACK:
+        faults.append(f"first dummy on the {side} is {first.width() * dbu:.3f} um long, "
+                      f"active gates {outermost.width() * dbu:.3f} um")
+    return faults
+
+
 def measure(layout, cell, kit, device):
     """One measurement for each diffusion island with an active gate."""
     dbu = layout.dbu
@@ -181,19 +208,23 @@ def measure(layout, cell, kit, device):
 
         edge_left = active[0].left
         edge_right = max(box.right for box in active)
+        left_dummies = sorted((box for box in dummy if box.right <= edge_left), key=lambda box: -box.left)
+        right_dummies = [box for box in dummy if box.left >= edge_right]
         measurement = Measurement(
             device=device, cell=cell.name, active=len(active),
-            left_dummies=sum(1 for box in dummy if box.right <= edge_left),
-            right_dummies=sum(1 for box in dummy if box.left >= edge_right),
+            left_dummies=len(left_dummies), right_dummies=len(right_dummies),
             left=(edge_left - frame.left) * dbu, right=(frame.right - edge_right) * dbu)
 
-        for side, count, distance in (("left", measurement.left_dummies, edge_left - frame.left),
-                                      ("right", measurement.right_dummies, frame.right - edge_right)):
-            if count == 0:
+        # each side's gates run from the centre outward
+        for side, inner, outer, distance in (("left", active[::-1], left_dummies, edge_left - frame.left),
+                                             ("right", active, right_dummies, frame.right - edge_right)):
+            if not outer:
                 measurement.faults.append(f"no dummy gate on the {side}")
             if distance < limit:
                 measurement.faults.append(f"{side} diffusion {distance * dbu:.3f} um is under "
                                           f"{DUMMY_DIFFUSION:.3f} um")
+            if outer:
+                measurement.faults.extend(first_dummy_faults(side, inner, outer, kit, dbu))
         measurements.append(measurement)
 
     if not measurements:
@@ -267,7 +298,7 @@ def main(argv=None):
         return 2
 
     print(f"dummy check of {arguments.gds}, at least {DUMMY_DIFFUSION:.3f} um of diffusion "
-          "beyond the outermost active gate on each side")
+          "beyond the outermost active gate on each side and a first dummy at the active pitch and length")
     text, passed = report(measurements)
     print(text)
     return 0 if passed else 1

@@ -28,11 +28,19 @@ WELL    = 0.18
 
 @dataclass
 class Device:
-    """A row of vertical gates, left and right in um beyond the active gates."""
+    """A row of vertical gates, left and right in um beyond the active gates.
+
+    Shift moves the dummies of each side outward by that many um, and
+    first_length is the length of the dummy next to the active gates on
+    each side, its left edge kept in place.
+    """
     left: float = 2.0
     right: float = 2.0
     fingers: int = 2
     dummies: tuple = (2, 2)
+    pitch: float = PITCH
+    shift: tuple = (0.0, 0.0)
+    first_length: tuple = (LENGTH, LENGTH)
     kind: str = "nmos"
     tie: str = None
     floating: bool = False
@@ -51,16 +59,27 @@ def draw(layout, name, device, parent=None, offset=0.0):
 
     # gate positions
     left_dummies, right_dummies = device.dummies
-    left_end = device.left - left_dummies * PITCH
-    right_end = device.right - right_dummies * PITCH
+    left_shift, right_shift = device.shift
+    pitch = device.pitch
+    space = pitch - LENGTH
+    left_end = device.left - left_dummies * pitch - left_shift
+    right_end = device.right - right_dummies * pitch - right_shift
     assert left_end > 0 and right_end > 0, "dummies do not fit in the dummy diffusion"
-    span = device.fingers * PITCH - SPACE if device.fingers else 0
-    active_x = [device.left + index * PITCH for index in range(device.fingers)]
-    dummy_x = ([left_end + index * PITCH for index in range(left_dummies)]
-               + [device.left + span + SPACE + index * PITCH for index in range(right_dummies)])
+    span = device.fingers * pitch - space if device.fingers else 0
+    active_x = [device.left + index * pitch for index in range(device.fingers)]
+    left_x = [left_end + index * pitch for index in range(left_dummies)]
+    right_x = [device.left + span + space + right_shift + index * pitch for index in range(right_dummies)]
+    dummy_x = left_x + right_x
     gate_x = sorted(active_x + dummy_x)
     end = device.left + span + device.right
     box("diff", 0, 0, end, WIDTH)
+
+    # gate lengths
+    lengths = {x: LENGTH for x in gate_x}
+    if left_x:
+        lengths[left_x[-1]] = device.first_length[0]
+    if right_x:
+        lengths[right_x[0]] = device.first_length[1]
 
     # active gates under a bar that goes nowhere tied
     for x in active_x:
@@ -74,10 +93,10 @@ def draw(layout, name, device, parent=None, offset=0.0):
     # dummy gates on a bar with contacts
     floating = dummy_x[0] if device.floating and dummy_x else None
     for x in dummy_x:
-        box("poly", x, -0.13 if x == floating else -0.35, x + LENGTH, WIDTH + 0.13)
+        box("poly", x, -0.13 if x == floating else -0.35, x + lengths[x], WIDTH + 0.13)
     tied_x = [x for x in dummy_x if x != floating]
     if tied_x:
-        box("poly", min(tied_x), -0.68, max(tied_x) + LENGTH, -0.35)
+        box("poly", min(tied_x), -0.68, max(tied_x) + lengths[max(tied_x)], -0.35)
         for x in tied_x:
             centre = x + LENGTH / 2
             box("licon", centre - CONTACT / 2, -0.60, centre + CONTACT / 2, -0.43)
@@ -94,7 +113,7 @@ def draw(layout, name, device, parent=None, offset=0.0):
         box("li", taps[0][0], -0.62, taps[1][1], -0.41)
 
     # source and drain contacts, each at a gap from the gate on its right
-    edges = [0] + [edge for x in gate_x for edge in (x, x + LENGTH)] + [end]
+    edges = [0] + [edge for x in gate_x for edge in (x, x + lengths[x])] + [end]
     last = len(gate_x)
     for index, (x0, x1) in enumerate(zip(edges[::2], edges[1::2])):
         start = x0 + device.contact_gap if index == last else x1 - device.contact_gap - CONTACT
