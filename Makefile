@@ -6,9 +6,10 @@ PYTHON  ?= python3
 VENV    ?= .venv
 PY      := $(VENV)/bin/python
 CELLS   := $(wildcard cells/*/*.yaml)
+SIZES   := $(wildcard tests/cases/sizes/*.yaml)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup cells test checks signoff check plots studies clean
+.PHONY: all setup cells size-bench test checks signoff check plots studies clean
 
 all: cells
 
@@ -28,11 +29,18 @@ $(VENV)/.installed: pyproject.toml
 # Views
 #----------------------------------------------------------------------
 
+# Size cases of the generators are built beside the cells, with their
+# bench, which signoff compares with the committed benches/sizes.sp
 cells: setup
-	$(PY) -m embrik build $(CELLS)
+	$(PY) -m embrik build $(CELLS) $(SIZES)
+	$(PY) benches/sizes.py build/benches/sizes.sp
+
+# Renews the committed size bench after a size case is added
+size-bench: setup
+	$(PY) benches/sizes.py benches/sizes.sp
 
 plots: cells
-	$(PY) -m embrik plot $(CELLS)
+	$(PY) -m embrik plot $(CELLS) $(SIZES)
 
 #----------------------------------------------------------------------
 # Tests and sign-off
@@ -43,9 +51,9 @@ test: cells
 
 # Layout checks of every cell, reports beside its GDS
 checks: cells
-	@status=0; for description in $(CELLS); do \
-	    kit=$$(basename $$(dirname $$description)); cell=$$(basename $$description .yaml); \
-	    folder=build/$$kit/$$cell; \
+	@status=0; for description in $(CELLS) $(SIZES); do \
+	    folder=$$($(PY) -m embrik folder $$description) || { status=1; continue; }; \
+	    cell=$$(basename $$folder); \
 	    $(PY) -m embrik.checks.dummies $$folder/$$cell.gds $$description > $$folder/dummies.txt; \
 	    result=$$?; cat $$folder/dummies.txt; [ $$result -eq 0 ] || status=1; \
 	    $(PY) -m embrik.checks.rings $$folder/$$cell.gds --description $$description > $$folder/rings.txt; \

@@ -15,9 +15,13 @@ def main(argv=None):
     build_command.add_argument("descriptions", nargs="+")
     plot_command = commands.add_parser("plot", help="PNG picture of each built layout")
     plot_command.add_argument("descriptions", nargs="+")
+    folder_command = commands.add_parser("folder", help="build folder of each description")
+    folder_command.add_argument("descriptions", nargs="+")
     arguments = parser.parse_args(argv)
     if arguments.command == "build":
         return build.main(arguments.descriptions)
+    if arguments.command == "folder":
+        return build.folder_main(arguments.descriptions)
     return build.plot_main(arguments.descriptions)
 
 

@@ -9,8 +9,11 @@ from embrik import description as description_module
 from embrik.cells import BUILDERS
 from embrik.description import DescriptionError
 from embrik.layout.canvas import LayoutError
+from embrik.layout.centroid import PlacementError
 from embrik.layout.router import RoutingError
 from embrik.views import spice
+
+REFUSALS = (LayoutError, PlacementError, RoutingError)
 
 
 def build(path, out_root="build"):
@@ -21,14 +24,24 @@ def build(path, out_root="build"):
                                f"(known: {', '.join(sorted(BUILDERS))})")
     builder = BUILDERS[description.cell]
 
-    netlist = spice.render(builder.netlist(description), source=Path(path).as_posix())
-    layout = builder.layout(description)
+    # A generator that refuses a size the description accepted is a fault
+    # of the generators, but it is still reported against the description.
+    try:
+        netlist = spice.render(builder.netlist(description), source=Path(path).as_posix())
+        layout = builder.layout(description)
+    except REFUSALS as error:
+        key = getattr(error, "key", None) or "(layout)"
+        raise DescriptionError(path, key, f"the generators cannot draw it: {error}") from None
 
-    folder = Path(out_root) / description.kit.name / description.cell
+    folder = folder_of(description, out_root)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / f"{description.cell}.spice").write_text(netlist)
-    layout.write(str(folder / f"{description.cell}.gds"))
+    (folder / f"{description.name}.spice").write_text(netlist)
+    layout.write(str(folder / f"{description.name}.gds"))
     return folder
+
+
+def folder_of(description, out_root="build"):
+    return Path(out_root) / description.kit.name / description.name
 
 
 def main(paths):
@@ -37,8 +50,13 @@ def main(paths):
         try:
             folder = build(path)
             print(f"built {path} -> {folder}")
-        except (DescriptionError, LayoutError, RoutingError) as error:
+        except DescriptionError as error:
             print(f"error: {error}", file=sys.stderr)
+            failed += 1
+
+        # anything else is a fault of embrik, still reported on one line
+        except Exception as error:
+            print(f"error: {path}: (build): embrik fault, {type(error).__name__}: {error}", file=sys.stderr)
             failed += 1
     return 1 if failed else 0
 
@@ -50,6 +68,17 @@ def plot_main(paths):
         try:
             print(f"plotted {plot_description(description_module.load(path))}")
         except (DescriptionError, FileNotFoundError) as error:
+            print(f"error: {error}", file=sys.stderr)
+            failed += 1
+    return 1 if failed else 0
+
+
+def folder_main(paths):
+    failed = 0
+    for path in paths:
+        try:
+            print(folder_of(description_module.load(path)))
+        except DescriptionError as error:
             print(f"error: {error}", file=sys.stderr)
             failed += 1
     return 1 if failed else 0

@@ -2,16 +2,21 @@
 # description.py: cell description loading and checking
 #----------------------------------------------------------------------
 
+import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import yaml
 
 from embrik.kits import KitError, load_kit
+from embrik.layout.limits import limits as generator_limits
 
 CELL_KEYS   = {"cell": str, "kit": str, "supply": (int, float), "devices": dict}
-OPTIONAL    = {"matched": list}
+OPTIONAL    = {"matched": list, "name": str}
 DEVICE_KEYS = {"device": str, "width": (int, float), "length": (int, float), "fingers": int}
+
+# Cell names go into SPICE subcircuits and GDS cells unchanged
+NAME = re.compile(r"^[A-Za-z][A-Za-z0-9_]*$")
 
 
 class DescriptionError(Exception):
@@ -20,6 +25,14 @@ class DescriptionError(Exception):
         self.key = key
         self.reason = reason
         super().__init__(f"{path}: {key}: {reason}")
+
+
+@dataclass
+class Role:
+    """What a cell builder needs of one device of its description."""
+    kind: str
+    even: bool = False
+    why_even: str = ""
 
 
 @dataclass
@@ -37,6 +50,7 @@ class DeviceSize:
 class Description:
     path: Path
     cell: str
+    name: str
     kit: object
     supply: float
     devices: dict = field(default_factory=dict)
@@ -69,13 +83,40 @@ def check_keys(path, prefix, mapping, schema, optional=None):
             raise DescriptionError(path, prefix + key, f"wrong type {type(value).__name__}")
 
 
-def check_size(path, key, value, kit, minimum):
+def check_size(path, key, value, kit, bound):
+    """Checks a width or length against the grid and a generator Bound."""
     if value <= 0:
         raise DescriptionError(path, key, f"{value} must be positive")
     if not kit.on_grid(value):
         raise DescriptionError(path, key, f"{value} um is off the {kit.name} grid of {kit.grid} um")
-    if value < minimum - 1e-9:
-        raise DescriptionError(path, key, f"{value} um is under the {kit.name} minimum of {minimum} um")
+    if value < bound.least - 1e-9:
+        raise DescriptionError(path, key, f"{value} um is under the {kit.name} minimum of "
+                               f"{bound.least:g} um ({bound.least_reason})")
+    if bound.most is not None and value > bound.most + 1e-9:
+        raise DescriptionError(path, key, f"{value} um is over the {kit.name} maximum of "
+                               f"{bound.most:g} um ({bound.most_reason})")
+    if bound.values and not any(abs(value - allowed) < 1e-9 for allowed in bound.values):
+        listed = ", ".join(f"{allowed:g}" for allowed in bound.values)
+        raise DescriptionError(path, key, f"{value} um is not one of the {bound.values_reason} ({listed} um)")
+
+
+def check_roles(path, cell, devices, roles):
+    """Every device that the cell's builder needs, of its kind, and no other."""
+    for name, role in roles.items():
+        if name not in devices:
+            raise DescriptionError(path, f"devices.{name}", f"missing, cell {cell} needs a device of kind "
+                                   f"{role.kind} here")
+    for name, size in devices.items():
+        prefix = f"devices.{name}."
+        if name not in roles:
+            raise DescriptionError(path, f"devices.{name}", f"unknown device, cell {cell} uses "
+                                   f"{', '.join(roles)}")
+        role = roles[name]
+        if size.kind != role.kind:
+            raise DescriptionError(path, prefix + "device", f"{size.device} is of kind {size.kind}, "
+                                   f"cell {cell} needs kind {role.kind} here")
+        if role.even and size.fingers % 2:
+            raise DescriptionError(path, prefix + "fingers", f"{size.fingers} is odd, {role.why_even}")
 
 
 #----------------------------------------------------------------------
@@ -98,6 +139,11 @@ def load(path):
         raise DescriptionError(path, where, "garbled YAML") from None
 
     check_keys(path, "", data, CELL_KEYS, OPTIONAL)
+    cell_name = data.get("name", path.stem)
+    if not NAME.match(cell_name):
+        where, source = ("name", "cell name") if "name" in data else ("(file)", "file stem")
+        raise DescriptionError(path, where, f"{source} '{cell_name}' cannot name a cell, which must start "
+                               "with a letter and hold only letters, digits and underscores")
     try:
         kit = load_kit(data["kit"])
     except KitError as error:
@@ -112,13 +158,14 @@ def load(path):
         if entry["device"] not in kit.devices:
             raise DescriptionError(path, prefix + "device", f"{entry['device']} is not a {kit.name} device")
         device = kit.devices[entry["device"]]
-        check_size(path, prefix + "width", entry["width"], kit, device.min_width)
-        check_size(path, prefix + "length", entry["length"], kit, device.min_length)
-        if device.widths and not any(abs(entry["width"] - width) < 1e-9 for width in device.widths):
-            raise DescriptionError(path, prefix + "width", f"{entry['width']} um is not one of the "
-                                   f"{device.name} widths {device.widths}")
+        bounds = generator_limits(kit, device)
+        check_size(path, prefix + "width", entry["width"], kit, bounds.width)
+        check_size(path, prefix + "length", entry["length"], kit, bounds.length)
         if entry["fingers"] < 1:
             raise DescriptionError(path, prefix + "fingers", "must be 1 or more")
+        if bounds.fingers is not None and entry["fingers"] > bounds.fingers:
+            raise DescriptionError(path, prefix + "fingers", f"{entry['fingers']} is over the "
+                                   f"{bounds.fingers} that the {device.name} generator draws")
         devices[name] = DeviceSize(name=name, device=device.name, model=device.model, kind=device.kind,
                                    width=float(entry["width"]), length=float(entry["length"]),
                                    fingers=entry["fingers"])
@@ -133,5 +180,19 @@ def load(path):
             if name not in devices:
                 raise DescriptionError(path, key, f"names {name}, which is not in devices")
 
-    return Description(path=path, cell=data["cell"], kit=kit, supply=float(data["supply"]),
+    # the builder's own needs, for cells that have one
+    roles = builder_roles(data["cell"])
+    if roles is not None:
+        check_roles(path, data["cell"], devices, roles)
+
+    return Description(path=path, cell=data["cell"], name=cell_name, kit=kit, supply=float(data["supply"]),
                        devices=devices, matched=matched)
+
+
+def builder_roles(cell):
+    """Roles of a builder's devices, or None for a cell that no builder draws."""
+
+    # imported here because the builders import this module
+    from embrik.cells import BUILDERS
+    builder = BUILDERS.get(cell)
+    return None if builder is None else builder.DEVICES

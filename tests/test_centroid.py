@@ -222,11 +222,11 @@ def test_dummy_check_on_the_row(tmp_path, kit):
     path, _, row = write_row(tmp_path, kit, "nmos")
     halves = [f"{half.group}{half.half}" for half in row.placed]
     description = {
-        "cell": "amux4", "kit": "sky130", "supply": 1.8,
+        "cell": "row", "kit": "sky130", "supply": 1.8,
         "devices": {half: {"device": "nfet_01v8", "width": 5.0, "length": 0.15, "fingers": 4} for half in halves},
         "matched": [halves],
     }
-    yaml_path = tmp_path / "amux4.yaml"
+    yaml_path = tmp_path / "row.yaml"
     yaml_path.write_text(yaml.safe_dump(description))
 
     command = [sys.executable, "-m", "embrik.checks.dummies", str(path), str(yaml_path)]

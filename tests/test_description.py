@@ -31,7 +31,7 @@ FAULTS = [
 def variant(tmp_path, device, key, value):
     data = yaml.safe_load(GOOD.read_text())
     data["devices"][device][key] = value
-    path = tmp_path / f"{device}_{key}_{value}.yaml"
+    path = tmp_path / f"{device}_{key}_{str(value).replace('.', 'p')}.yaml"
     path.write_text(yaml.safe_dump(data))
     return path
 
@@ -103,13 +103,14 @@ def test_missing_file(tmp_path):
 # Just past each limit
 #----------------------------------------------------------------------
 
-@pytest.mark.parametrize("key, value", [("width", 0.42), ("length", 0.15)])
+# The least MOS width is the generator's 0.84 um, over the kit's 0.42 um
+@pytest.mark.parametrize("key, value", [("width", 0.84), ("length", 0.15)])
 def test_size_at_minimum_loads(tmp_path, key, value):
     description = load(variant(tmp_path, "tg1_n", key, value))
     assert getattr(description.device("tg1_n"), key) == value
 
 
-@pytest.mark.parametrize("key, value", [("width", 0.415), ("length", 0.145)])
+@pytest.mark.parametrize("key, value", [("width", 0.835), ("length", 0.145)])
 def test_size_under_minimum_fails(tmp_path, key, value):
     path = variant(tmp_path, "tg1_n", key, value)
     with pytest.raises(DescriptionError, match=f"devices.tg1_n.{key}: {value} um is under"):

@@ -9,7 +9,7 @@ import pytest
 import yaml
 
 from embrik.build import build
-from embrik.description import load
+from embrik.description import DescriptionError, load
 from embrik.kits import load_kit
 from embrik.layout import mos
 from embrik.layout.canvas import Canvas, LayoutError
@@ -148,13 +148,13 @@ def test_finger_under_minimum_width():
 
 
 def test_narrow_description_builds_nothing(tmp_path):
-    # the kit minimum of 0.42 um loads but is under the generator's minimum
+    # the kit minimum of 0.42 um is under the generator's minimum
     data = yaml.safe_load(GOOD.read_text())
     data["devices"]["shunt_n"]["width"] = 0.42
     path = tmp_path / "narrow.yaml"
     path.write_text(yaml.safe_dump(data))
 
     out_root = tmp_path / "build"
-    with pytest.raises(LayoutError):
+    with pytest.raises(DescriptionError, match=r"devices.shunt_n.width: 0.42 um is under .* \(two met2 straps"):
         build(path, out_root=out_root)
     assert not out_root.exists() or not any(out_root.iterdir())

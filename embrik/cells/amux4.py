@@ -3,10 +3,10 @@
 #----------------------------------------------------------------------
 
 from embrik.cells import channel, logic, tswitch
+from embrik.description import Role
 from embrik.layout import centroid
-from embrik.layout import clamp as clamp_generator
+from embrik.layout import front_end as front_generator
 from embrik.layout import gates as gate_generator
-from embrik.layout import resistor as resistor_generator
 from embrik.layout import switch as switch_generator
 from embrik.layout.canvas import Box, Canvas, new_layout, place, snap
 from embrik.layout.ring import TAP_WIDTH
@@ -15,15 +15,15 @@ from embrik.layout.router import Pin, Router
 CHANNELS = ["A", "B", "C", "D"]
 PORTS    = ["IN0", "IN1", "IN2", "IN3", "OUT", "S0", "S1", "EN", "VDD", "VSS"]
 
-PITCH      = 0.8
-ROW_GAP    = 1.6
-WELL_GAP   = 2.4
-FRONT_GAP  = 3.2
-CLAMP_GAP  = 1.0
-SLOT_GAP   = 0.9
-WELL_SLOT  = 1.3     # over the 1.27 um nwell spacing of nwell.2a
-BUS_WIDTH  = 0.40
-MARGIN     = 2.4
+PITCH       = 0.8
+ROW_GAP     = 1.6
+WELL_GAP    = 2.4
+FRONT_GAP   = 3.2
+FRONT_SPACE = 0.6
+SLOT_GAP    = 0.9
+WELL_SLOT   = 1.3     # over the 1.27 um nwell spacing of nwell.2a
+BUS_WIDTH   = 0.40
+MARGIN      = 2.4
 
 # Series switches in common-centroid rows, top to bottom: device, net A,
 # net B, gate net prefix, body.
@@ -37,6 +37,12 @@ SHUNTS = [
     ("shunt_p", "M", "VSS", "SHB", "VDD"),
     ("shunt_n", "M", "VSS", "SH",  "VSS"),
 ]
+
+# The series switches are split into two equal halves for the ABBA row
+DEVICES = dict(channel.DEVICES)
+for device, *_ in SERIES:
+    DEVICES[device] = Role(DEVICES[device].kind, even=True,
+                           why_even="the common-centroid row splits it into two equal halves")
 
 
 def net(prefix, index):
@@ -64,9 +70,9 @@ def netlist(description):
             instances += tswitch.device_instances(kit, description.device(device), f"{device}_{group}",
                                                   net(net_a, index), net(net_b, index), net(gate, index), body)
 
-    child = logic.netlist(f"{description.cell}_logic")
+    child = logic.netlist(f"{description.name}_logic")
     instances.append({"name": "logic", "nodes": list(child["ports"]), "model": child["name"], "params": {}})
-    return {"name": description.cell, "ports": PORTS, "instances": instances, "children": [child]}
+    return {"name": description.name, "ports": PORTS, "instances": instances, "children": [child]}
 
 
 #----------------------------------------------------------------------
@@ -79,6 +85,7 @@ def column_near(x):
 
 def landing(canvas, x, y, net_name, name, column=None):
     """Via1 from met1 at (x, y) to a met2 pad that reaches a router column."""
+    x, y = snap(x), snap(y)
     column = column_near(x) if column is None else column
     canvas.via("via1", x, y)
     half = BUS_WIDTH / 2
@@ -91,10 +98,17 @@ def top_side(outer):
 
 
 def ring_pin(canvas, side, net_name, name, fraction=0.75):
-    """Landing on a horizontal ring side, at a router column part way along it."""
-    x = column_near(side.x0 + fraction * side.width)
-    x = min(max(x, column_near(side.x0 + PITCH)), column_near(side.x1 - PITCH))
-    return landing(canvas, x, side.yc, net_name, name, column=x)
+    """Met2 landing along a horizontal ring side, with its via part way along it.
+
+    The landing covers the whole side, so the router has a track over it
+    even where the ring is narrow."""
+    reach = canvas.kit.rule("via.1a") / 2 + canvas.kit.rule("via.5a")
+    x = min(max(snap(side.x0 + fraction * side.width), side.x0 + reach), side.x1 - reach)
+    y = snap(side.yc)
+    canvas.via("via1", snap(x), y)
+    half = BUS_WIDTH / 2
+    box = canvas.box("met2", Box(side.x0, y - half, side.x1, y + half))
+    return Pin(net=net_name, box=box, name=name)
 
 
 #----------------------------------------------------------------------
@@ -103,7 +117,7 @@ def ring_pin(canvas, side, net_name, name, fraction=0.75):
 
 def layout(description):
     kit = description.kit
-    target, top = new_layout(description.cell)
+    target, top = new_layout(description.name)
     canvas = Canvas(target, top, kit)
     pins = {}
 
@@ -120,7 +134,7 @@ def layout(description):
             placed = []
             x = 0.0
             for index, group in enumerate(CHANNELS):
-                block = switch_generator.draw(target, kit, f"{description.cell}_{group}_{device}", size)
+                block = switch_generator.draw(target, kit, f"{description.name}_{group}_{device}", size)
                 dx = snap(x - block.outline.x0)
                 dy = snap(y - block.outline.y0)
                 place(top, block.cell, dx, dy)
@@ -137,13 +151,13 @@ def layout(description):
             height = max(block.outline.height for _, _, block, _, _ in placed)
         else:
             gap = WELL_SLOT if size.kind == "pmos" else SLOT_GAP
-            row = centroid.draw_row(target, kit, f"{description.cell}_{device}",
-                                    {group: size for group in CHANNELS}, gap, origin_x=0.0, origin_y=y)
+            row = centroid.draw_row(target, kit, f"{description.name}_{device}",
+                                    {group: size for group in CHANNELS}, gap, origin_x=0.0, origin_y=y,
+                                    cell_name=lambda group, half: f"{description.name}_{group}{half}_{device}")
             for instance in row.instances:
                 top.insert(instance)
             for half in row.placed:
                 index = CHANNELS.index(half.group)
-                target.rename_cell(half.cell.cell_index(), f"{description.cell}_{half.group}{half.half}_{device}")
                 label = f"{device} {half.group}{half.half}"
                 add(Pin(net(net_a, index), half.rail_a, f"{label} a"))
                 add(Pin(net(net_b, index), half.rail_b, f"{label} b"))
@@ -165,46 +179,25 @@ def layout(description):
     array_right = max(box.x1 for box in canvas_extent_boxes(rows, pmos))
 
     # front ends above the array
-    series = description.device("series_r")
     x = 0.0
     base = snap(array_top + FRONT_GAP)
     for index, group in enumerate(CHANNELS):
-        resistor_cell = target.create_cell(f"{description.cell}_{group}_series_r")
-        resistor = resistor_generator.draw(Canvas(target, resistor_cell, kit), series.width, series.length)
-        lower = clamp_generator.draw(target, kit, f"{description.cell}_{group}_clamp_n", description.device("clamp_n"))
-        upper = clamp_generator.draw(target, kit, f"{description.cell}_{group}_clamp_p", description.device("clamp_p"))
-        width = max(lower.outline.width, upper.outline.width, resistor.extent.width)
-        axis = x + width / 2
-
-        lower_dx, lower_dy = snap(axis - lower.outline.xc), snap(base - lower.outline.y0)
-        lower_top = base + lower.outline.height
-        resistor_dx = snap(axis - resistor.extent.xc)
-        resistor_dy = snap(lower_top + CLAMP_GAP - resistor.extent.y0)
-        resistor_top = resistor_dy + resistor.extent.y1
-        upper_dx, upper_dy = snap(axis - upper.outline.xc), snap(resistor_top + CLAMP_GAP - upper.outline.y0)
-        place(top, lower.cell, lower_dx, lower_dy)
-        place(top, resistor_cell, resistor_dx, resistor_dy)
-        place(top, upper.cell, upper_dx, upper_dy)
-
-        # pad bus through both clamp plates and the upper head
-        bottom_head = resistor.bottom.moved(resistor_dx, resistor_dy)
-        top_head = resistor.top.moved(resistor_dx, resistor_dy)
-        lower_plate = lower.diode.plate.moved(lower_dx, lower_dy)
-        upper_plate = upper.diode.plate.moved(upper_dx, upper_dy)
-        bus = clamp_generator.pad_bus(canvas, f"{description.cell} channel {group}", top_head, lower_plate,
-                                      upper_plate, BUS_WIDTH)
-        canvas.pin("met2", f"IN{index}", Box(bus.x0, top_head.yc + 0.6, bus.x1, top_head.yc + 1.0))
+        front = front_generator.draw(target, kit, f"{description.name}_{group}", description)
+        dx, dy = snap(x - front.outline.x0), snap(base - front.outline.y0)
+        place(top, front.cell, dx, dy)
+        pad = front.pad.moved(dx, dy)
+        pin_y = snap(pad.yc)
+        canvas.pin("met2", f"IN{index}", Box(pad.x0, pin_y - 0.2, pad.x1, pin_y + 0.2))
 
         # resistor output and the clamp rings to the router
-        out_x = column_near(bottom_head.x1 - 0.6)
-        add(landing(canvas, out_x, bottom_head.yc, net("X", index), f"series_r {group}", column=out_x))
-        for clamp, dx, dy, inner_net, outer_net in ((lower, lower_dx, lower_dy, "VSS", "VDD"),
-                                                   (upper, upper_dx, upper_dy, "VDD", "VSS")):
-            inner = clamp.inner.sides["top"].moved(dx, dy)
-            outer = clamp.outer.sides["top"].moved(dx, dy)
-            add(ring_pin(canvas, inner, inner_net, f"{clamp.name} inner ring", fraction=0.9))
-            add(ring_pin(canvas, outer, outer_net, f"{clamp.name} outer ring", fraction=0.7))
-        x = snap(x + width + 1.6)
+        out_x, out_y = front_generator.via_point(canvas, front.output.moved(dx, dy), side="right")
+        add(landing(canvas, out_x, out_y, net("X", index), f"series_r {group}"))
+        for clamp, inner_net, outer_net in (("lower", "VSS", "VDD"), ("upper", "VDD", "VSS")):
+            inner = front.ring_side(clamp, "inner", "top").moved(dx, dy)
+            outer = front.ring_side(clamp, "outer", "top").moved(dx, dy)
+            add(ring_pin(canvas, inner, inner_net, f"{group} {clamp} clamp inner ring", fraction=0.9))
+            add(ring_pin(canvas, outer, outer_net, f"{group} {clamp} clamp outer ring", fraction=0.7))
+        x = snap(x + front.outline.width + FRONT_SPACE)
 
     # ports at the array's sides
     side_y = column_near(array_top / 2)
@@ -219,7 +212,7 @@ def layout(description):
         canvas.pin("met2", supply, pad)
 
     # decoder and sequencers in rows below the array
-    place_logic(target, top, canvas, kit, description.cell, array_right, add)
+    place_logic(target, top, canvas, kit, description.name, array_right, add)
 
     # router over the whole block
     extent = canvas.extent

@@ -3,17 +3,22 @@
 #----------------------------------------------------------------------
 
 from embrik.cells import tswitch
-from embrik.description import DescriptionError
-from embrik.layout import clamp as clamp_generator
+from embrik.description import Role
 from embrik.layout import diode as diode_generator
-from embrik.layout import resistor as resistor_generator
-from embrik.layout.canvas import Box, Canvas, new_layout, place, snap
+from embrik.layout import front_end as front_generator
+from embrik.layout.canvas import Box, Canvas, LayoutError, new_layout, place, snap
 
 PORTS = tswitch.PORTS
 
+DEVICES = {
+    "clamp_n":  Role("ndiode"),
+    "clamp_p":  Role("pdiode"),
+    "series_r": Role("xres"),
+    **tswitch.DEVICES,
+}
+
 COLUMN_GAP = 2.0
-BLOCK_GAP  = 1.0
-BUS_WIDTH  = 0.40
+BUS_WIDTH  = front_generator.BUS_WIDTH
 
 
 #----------------------------------------------------------------------
@@ -25,8 +30,6 @@ def front_end(description, pad, node, tag=""):
 
     tag follows each device name, so that the front ends of a block stay apart."""
     series = description.device("series_r")
-    if series.fingers != 1:
-        raise DescriptionError(description.path, "devices.series_r.fingers", "must be 1")
     instances = []
     for name, nodes in (("clamp_n", ["VSS", pad]), ("clamp_p", [pad, "VDD"])):
         size = description.device(name)
@@ -43,113 +46,77 @@ def front_end(description, pad, node, tag=""):
 
 def netlist(description):
     instances = front_end(description, "IN", "X")
-    child = tswitch.netlist(description, name=f"{description.cell}_tswitch")
+    child = tswitch.netlist(description, name=f"{description.name}_tswitch")
     instances.append({"name": "ts", "nodes": ["X"] + PORTS[1:], "model": child["name"], "params": {}})
-    return {"name": description.cell, "ports": PORTS, "instances": instances, "children": [child]}
+    return {"name": description.name, "ports": PORTS, "instances": instances, "children": [child]}
 
 
 #----------------------------------------------------------------------
 # Layout
 #----------------------------------------------------------------------
 
-def stack(canvas, x, y):
-    """Via1 and via2 on a met2 pad, from met1 up to met3."""
-    canvas.box("met2", Box(x - 0.2, y - 0.2, x + 0.2, y + 0.2))
-    canvas.via("via1", x, y)
-    canvas.via("via2", x, y)
+def supply_route(canvas, side, ring, x):
+    """Met2 from a clamp ring side to a T-switch ring side, both vertical met1.
 
-
-def strap(canvas, start, end, jog):
-    """Met2 route from start to end, turning at x = jog where the heights differ."""
+    Where the two sides share a height the route is one straight met2
+    line. Elsewhere it turns up to a met3 run at x, so it crosses the
+    resistor output and the other supply only on another metal."""
+    kit = canvas.kit
     half = BUS_WIDTH / 2
-    (x0, y0), (x1, y1) = start, end
-    if abs(y0 - y1) < 1e-9:
-        canvas.box("met2", Box(x0 - half, y0 - half, x1 + half, y0 + half))
+    margin = kit.rule("via.1a") / 2 + kit.rule("via.4a")
+    low = max(side.y0, ring.y0) + margin
+    high = min(side.y1, ring.y1) - margin
+    start, end = snap(side.xc, kit.grid), snap(ring.xc, kit.grid)
+    if high >= low:
+        y = snap(min(max(ring.yc, low), high), kit.grid)
+        for point in (start, end):
+            front_generator.via_pad(canvas, point, y)
+        canvas.box("met2", Box(start - half, y - half, end + half, y + half))
         return
-    canvas.box("met2", Box(x0 - half, y0 - half, jog + half, y0 + half))
-    canvas.box("met2", Box(jog - half, min(y0, y1) - half, jog + half, max(y0, y1) + half))
-    canvas.box("met2", Box(jog - half, y1 - half, x1 + half, y1 + half))
 
-
-def shared_height(first, second):
-    low, high = max(first.y0, second.y0), min(first.y1, second.y1)
-    return (low + high) / 2 if high - low >= BUS_WIDTH + 0.2 else None
+    first, second = snap(side.yc, kit.grid), snap(ring.yc, kit.grid)
+    if abs(first - second) < kit.rule("via2.1a") + kit.rule("via2.2"):
+        raise LayoutError(f"{canvas.cell.name}: supply sides at {first} and {second} um are too close "
+                          "for a met3 run and too far apart for a straight one")
+    for point, y in ((start, first), (end, second)):
+        front_generator.via_pad(canvas, point, y)
+        canvas.box("met2", Box(min(point, x) - half, y - half, max(point, x) + half, y + half))
+        canvas.via("via2", x, y)
+    canvas.box("met3", Box(x - half, min(first, second) - half, x + half, max(first, second) + half))
 
 
 def layout(description):
     kit = description.kit
-    target, top = new_layout(description.cell)
+    target, top = new_layout(description.name)
     canvas = Canvas(target, top, kit)
 
     # T-switch at the origin
-    switch = tswitch.draw(target, description, f"{description.cell}_tswitch", labels=False)
+    switch = tswitch.draw(target, description, f"{description.name}_tswitch", labels=False)
     place(top, switch.cell, 0, 0)
     in_metal, in_pin = switch.pins["IN"]
 
-    # series resistor, its lower head level with the T-switch input
-    series = description.device("series_r")
-    resistor_cell = target.create_cell(f"{description.cell}_{series.name}")
-    resistor = resistor_generator.draw(Canvas(target, resistor_cell, kit), series.width, series.length)
-
-    # clamps
-    clamps = {}
-    for name in ("clamp_n", "clamp_p"):
-        clamps[name] = clamp_generator.draw(target, kit, f"{description.cell}_{name}", description.device(name))
-    lower, upper = clamps["clamp_n"], clamps["clamp_p"]
-
-    # column left of the T-switch, centred on one axis
-    width = max(lower.outline.width, upper.outline.width, resistor.extent.width)
-    right = -COLUMN_GAP
-    axis = right - width / 2
-    resistor_dx = snap(axis - resistor.extent.xc)
-    resistor_dy = snap(in_pin.yc - resistor.bottom.yc)
-    place(top, resistor_cell, resistor_dx, resistor_dy)
-    res_extent = resistor.extent.moved(resistor_dx, resistor_dy)
-
-    lower_dx = snap(axis - lower.outline.xc)
-    lower_dy = snap(res_extent.y0 - BLOCK_GAP - lower.outline.y1)
-    upper_dx = snap(axis - upper.outline.xc)
-    upper_dy = snap(res_extent.y1 + BLOCK_GAP - upper.outline.y0)
-    place(top, lower.cell, lower_dx, lower_dy)
-    place(top, upper.cell, upper_dx, upper_dy)
-
-    bottom_head = resistor.bottom.moved(resistor_dx, resistor_dy)
-    top_head = resistor.top.moved(resistor_dx, resistor_dy)
-    lower_plate = lower.diode.plate.moved(lower_dx, lower_dy)
-    upper_plate = upper.diode.plate.moved(upper_dx, upper_dy)
-
-    # pad bus from the n+ clamp to the p+ clamp through the upper head
-    bus = clamp_generator.pad_bus(canvas, description.cell, top_head, lower_plate, upper_plate, BUS_WIDTH)
+    # front end left of it, the resistor output level with the T-switch input
+    front = front_generator.draw(target, kit, description.name, description)
+    output_x, output_y = front_generator.via_point(canvas, front.output, side="right")
+    dx = snap(-COLUMN_GAP - front.outline.x1, kit.grid)
+    dy = snap(in_pin.yc - output_y, kit.grid)
+    place(top, front.cell, dx, dy)
+    front_generator.draw_links(canvas, front, dx, dy)
 
     # resistor output to the T-switch input
-    out_x = snap(bottom_head.x1 - 0.4)
-    canvas.via("via1", out_x, bottom_head.yc)
-    canvas.box("met2", Box(out_x - BUS_WIDTH / 2, in_pin.y0, in_pin.x1, in_pin.y1))
+    output_x += dx
+    front_generator.via_pad(canvas, output_x, in_pin.yc)
+    canvas.box("met2", Box(output_x - BUS_WIDTH / 2, in_pin.y0, in_pin.x1, in_pin.y1))
 
-    # supplies: inner rings straight across to the T-switch rings
-    for clamp, dx, dy, net in ((lower, lower_dx, lower_dy, "VSS"), (upper, upper_dx, upper_dy, "VDD")):
-        side = clamp.inner.sides["right"].moved(dx, dy)
-        target_side = switch.rings[net]
-        y = shared_height(side, target_side)
-        start = (side.xc, y if y is not None else side.yc)
-        end = (target_side.xc, y if y is not None else target_side.yc)
-        strap(canvas, start, end, jog=snap(right + COLUMN_GAP / 2))
-        canvas.via("via1", *start)
-        canvas.via("via1", *end)
-
-    # outer rings to the other clamp's rings of the same net, in met3
-    links = (
-        ("VDD", lower.outer.sides["top"].moved(lower_dx, lower_dy), upper.inner.sides["bottom"].moved(upper_dx, upper_dy), 0.0),
-        ("VSS", lower.inner.sides["top"].moved(lower_dx, lower_dy), upper.outer.sides["bottom"].moved(upper_dx, upper_dy), 1.2),
-    )
-    for net, low, high, offset in links:
-        x = snap(axis + offset)
-        canvas.box("met3", Box(x - BUS_WIDTH / 2, low.yc - 0.2, x + BUS_WIDTH / 2, high.yc + 0.2))
-        stack(canvas, x, low.yc)
-        stack(canvas, x, high.yc)
+    # inner clamp rings to the T-switch rings, across the gap
+    right = front.outline.x1 + dx
+    for net, clamp, fraction in (("VSS", "lower", 0.3), ("VDD", "upper", 0.7)):
+        side = front.ring_side(clamp, "inner", "right").moved(dx, dy)
+        supply_route(canvas, side, switch.rings[net], snap(right + fraction * COLUMN_GAP, kit.grid))
 
     # ports in the top cell
-    canvas.pin("met2", "IN", Box(bus.x0, res_extent.yc - 0.2, bus.x1, res_extent.yc + 0.2))
+    pad = front.pad.moved(dx, dy)
+    canvas.pin("met2", "IN", Box(pad.x0, snap(pad.yc, kit.grid) - 0.2, pad.x1, snap(pad.yc, kit.grid) + 0.2))
     for net, (metal, box) in switch.pins.items():
         if net != "IN":
             canvas.pin(metal, net, box)

@@ -4,9 +4,10 @@
 
 import klayout.db as db
 
+from embrik.description import Role
 from embrik.layout import mos as mos_generator
 from embrik.layout import switch as switch_generator
-from embrik.layout.canvas import Box, Canvas, nm
+from embrik.layout.canvas import Box, Canvas, nm, snap
 
 PORTS = ["IN", "M", "OUT", "T1", "T1B", "SH", "SHB", "T2", "T2B", "VDD", "VSS"]
 
@@ -18,6 +19,9 @@ COLUMNS = [
     ("shunt", "M",  "VSS", "SH", "SHB"),
     ("tg2",   "M",  "OUT", "T2", "T2B"),
 ]
+
+DEVICES = {f"{column}_{suffix}": Role(kind) for column, *_ in COLUMNS
+           for suffix, kind in (("n", "nmos"), ("p", "pmos"))}
 
 TRACKS       = ["IN", "M", "OUT"]
 TRACK_HEIGHT = 0.40
@@ -60,7 +64,7 @@ def netlist(description, name=None):
     instances = []
     for size, net_a, net_b, gate, body in devices(description):
         instances += device_instances(description.kit, size, size.name, net_a, net_b, gate, body)
-    return {"name": name or description.cell, "ports": PORTS, "instances": instances}
+    return {"name": name or description.name, "ports": PORTS, "instances": instances}
 
 
 #----------------------------------------------------------------------
@@ -83,7 +87,7 @@ class Drawn:
 def layout(description):
     target = db.Layout()
     target.dbu = 0.001
-    draw(target, description, description.cell)
+    draw(target, description, description.name)
     return target
 
 
@@ -97,7 +101,7 @@ def draw(target, description, name, labels=True):
     # device blocks
     blocks = {}
     for size, *_ in devices(description):
-        blocks[size.name] = switch_generator.draw(target, kit, f"{description.cell}_{size.name}", size)
+        blocks[size.name] = switch_generator.draw(target, kit, f"{description.name}_{size.name}", size)
 
     # placement in columns, NMOS row below the track channel
     placements = {}
@@ -117,7 +121,7 @@ def draw(target, description, name, labels=True):
     right = x - COLUMN_GAP
 
     def at(name, box):
-        block, mirror, dx, dy = placements[f"{description.cell}_{name}"]
+        block, mirror, dx, dy = placements[f"{description.name}_{name}"]
         return placed(box, mirror, dx, dy)
 
     # nwell over the PMOS row
@@ -132,7 +136,7 @@ def draw(target, description, name, labels=True):
         rings = [at(f"{column}_{suffix}", blocks[f"{column}_{suffix}"].ring.outer) for column, *_ in COLUMNS]
         for left, right_ring in zip(rings, rings[1:]):
             low, high = max(left.y0, right_ring.y0), min(left.y1, right_ring.y1)
-            middle = (low + high) / 2
+            middle = snap((low + high) / 2, kit.grid)
             canvas.box("met1", Box(left.x1 - 0.2, middle - 0.2, right_ring.x0 + 0.2, middle + 0.2))
 
     # met3 strips from the device straps across the channel

@@ -23,6 +23,8 @@ class Device:
     kind: str
     min_width: float
     min_length: float
+    max_width: float = None
+    max_length: float = None
     widths: list = field(default_factory=list)
 
 

@@ -2,13 +2,49 @@
 # canvas.py: boxes and labels in um on kit layers
 #----------------------------------------------------------------------
 
+from contextlib import contextmanager
+from dataclasses import dataclass, field
+
 import klayout.db as db
 
 DBU = 0.001
 
 
 class LayoutError(Exception):
-    pass
+    """A generator cannot draw what it was asked; key names the description entry where known."""
+
+    def __init__(self, message, key=None):
+        super().__init__(message)
+        self.key = key
+
+
+@contextmanager
+def for_device(size):
+    """Tags a LayoutError raised while drawing a device with its description key."""
+    try:
+        yield
+    except LayoutError as error:
+        error.key = error.key or f"devices.{size.name}"
+        raise
+
+
+@dataclass
+class Bound:
+    """Range of one size that a generator draws, with the reason for each end."""
+    least: float
+    least_reason: str
+    most: float = None
+    most_reason: str = ""
+    values: list = field(default_factory=list)
+    values_reason: str = ""
+
+
+@dataclass
+class Limits:
+    """Sizes of one kit device that its generator draws clean."""
+    width: Bound
+    length: Bound
+    fingers: int = None
 
 
 def nm(value):
@@ -87,6 +123,13 @@ class Canvas:
     def box(self, name, box):
         if box.width <= 0 or box.height <= 0:
             raise LayoutError(f"{self.cell.name}: empty {name} box {box}")
+
+        # Vertices are snapped where they are computed, so an off-grid one
+        # here is a generator fault and is refused, never rounded away.
+        off = [value for value in (box.x0, box.y0, box.x1, box.y1) if not self.kit.on_grid(value)]
+        if off:
+            raise LayoutError(f"{self.cell.name}: {name} box {box} has a vertex off the "
+                              f"{self.kit.grid} um grid")
         self.cell.shapes(self.index(name)).insert(box.dbox())
         if not name.endswith(("_label", "_pin")) and name != "boundary":
             self.extent = box if self.extent is None else self.extent.union(box)
@@ -102,7 +145,7 @@ class Canvas:
 
     def pin(self, metal, text, box):
         self.cell.shapes(self.index(f"{metal}_pin")).insert(box.dbox())
-        self.label(metal, text, box.xc, box.yc)
+        self.label(metal, text, snap(box.xc, self.kit.grid), snap(box.yc, self.kit.grid))
 
 
 def array(start, stop, size, pitch):

@@ -9,7 +9,7 @@ from dataclasses import dataclass, field
 import klayout.db as db
 
 from embrik.layout import switch as switch_generator
-from embrik.layout.canvas import DBU, Box, nm, snap
+from embrik.layout.canvas import DBU, Box, LayoutError, nm, snap
 
 # Eight groups is the limit. A mirrored row cancels only the linear part
 # of a gradient, and every group adds two islands with their own dummies
@@ -18,7 +18,7 @@ from embrik.layout.canvas import DBU, Box, nm, snap
 MAX_GROUPS = 8
 
 
-class PlacementError(ValueError):
+class PlacementError(LayoutError):
     pass
 
 
@@ -147,11 +147,11 @@ def moved(box, trans):
     return Box(shifted.left * DBU, shifted.bottom * DBU, shifted.right * DBU, shifted.top * DBU)
 
 
-def draw_row(layout, kit, name, sizes, gap, origin_x=0.0, origin_y=0.0):
+def draw_row(layout, kit, name, sizes, gap, origin_x=0.0, origin_y=0.0, cell_name=None):
     """Draws the halves of each group and places them in mirrored order.
 
-    Each half goes into its own cell, named for example tg1n_A0 for half 0
-    of group A in row tg1n. The instances are not inserted here. The
+    Each half goes into its own cell, named cell_name(group, half), or by
+    default for example tg1n_A0 for half 0 of group A in row tg1n. The instances are not inserted here. The
     caller inserts Row.instances (CellInstArray, in the parent's
     coordinates) into its own cell.
 
@@ -176,7 +176,8 @@ def draw_row(layout, kit, name, sizes, gap, origin_x=0.0, origin_y=0.0):
         raise PlacementError(f"{name}: origin ({origin_x}, {origin_y}) um is off the {kit.grid} um grid")
 
     halves = {group: halve(size) for group, size in sizes.items()}
-    names = {(group, half): f"{name}_{group}{half}" for group, half in sequence}
+    cell_name = cell_name or (lambda group, half: f"{name}_{group}{half}")
+    names = {(group, half): cell_name(group, half) for group, half in sequence}
     taken = sorted(cell for cell in names.values() if layout.has_cell(cell))
     if taken:
         raise PlacementError(f"{name}: cell {', '.join(taken)} is already in the layout")

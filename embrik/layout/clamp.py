@@ -6,7 +6,7 @@ from dataclasses import dataclass
 
 from embrik.layout import diode as diode_generator
 from embrik.layout import ring as ring_generator
-from embrik.layout.canvas import Box, Canvas, LayoutError, snap
+from embrik.layout.canvas import Box, Canvas, for_device, snap
 
 RING_CLEARANCE = 0.30
 WELL_GAP       = 0.30
@@ -33,28 +33,17 @@ def draw(layout, kit, name, size):
     """Draws an n+ clamp (p-tap ring, then n-tap ring) or a p+ clamp (n-tap, then p-tap)."""
     cell = layout.create_cell(name)
     canvas = Canvas(layout, cell, kit)
-    diode = diode_generator.draw(canvas, size.kind, size.width, size.length, size.fingers)
-    inner_box = snapped(diode.extent.grown(RING_CLEARANCE))
+    with for_device(size):
+        diode = diode_generator.draw(canvas, size.kind, size.width, size.length, size.fingers)
+        inner_box = snapped(diode.extent.grown(RING_CLEARANCE))
 
-    if size.kind == "ndiode":
-        inner = ring_generator.draw(canvas, inner_box, "ptap")
-        margin = max(kit.rule("difftap.10"), (kit.rule("nwell.1") - ring_generator.TAP_WIDTH) / 2)
-        outer_box = snapped(inner.outer.grown(WELL_GAP + margin + kit.grid))
-        outer = ring_generator.draw(canvas, outer_box, "ntap", well="annulus")
-    else:
-        inner = ring_generator.draw(canvas, inner_box, "ntap")
-        outer_box = snapped(inner.well.grown(WELL_GAP))
-        outer = ring_generator.draw(canvas, outer_box, "ptap")
+        if size.kind == "ndiode":
+            inner = ring_generator.draw(canvas, inner_box, "ptap")
+            margin = max(kit.rule("difftap.10"), (kit.rule("nwell.1") - ring_generator.TAP_WIDTH) / 2)
+            outer_box = snapped(inner.outer.grown(WELL_GAP + margin + kit.grid))
+            outer = ring_generator.draw(canvas, outer_box, "ntap", well="annulus")
+        else:
+            inner = ring_generator.draw(canvas, inner_box, "ntap")
+            outer_box = snapped(inner.well.grown(WELL_GAP))
+            outer = ring_generator.draw(canvas, outer_box, "ptap")
     return Clamp(name=name, cell=cell, diode=diode, inner=inner, outer=outer)
-
-
-def pad_bus(canvas, name, head, lower_plate, upper_plate, width=0.40):
-    """Met2 bus from the n+ clamp plate to the p+ clamp plate through a resistor head."""
-    x = snap(head.x0 + 0.4)
-    for plate in (lower_plate, upper_plate):
-        if not plate.x0 + width / 2 <= x <= plate.x1 - width / 2:
-            raise LayoutError(f"{name}: the clamp plates do not reach the pad bus at x = {x:.2f} um")
-    bus = canvas.box("met2", Box(x - width / 2, lower_plate.yc - 0.2, x + width / 2, upper_plate.yc + 0.2))
-    for y in (lower_plate.yc, head.yc, upper_plate.yc):
-        canvas.via("via1", x, y)
-    return bus

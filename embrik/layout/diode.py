@@ -4,7 +4,7 @@
 
 from dataclasses import dataclass, field
 
-from embrik.layout.canvas import Box, array
+from embrik.layout.canvas import Bound, Box, LayoutError, Limits, array
 
 STRIPE_GAP = 0.70
 
@@ -15,6 +15,16 @@ class Diode:
     stripes: list = field(default_factory=list)
     plate: Box = None
     extent: Box = None
+
+
+def limits(kit, device):
+    least = round(2 * kit.rule("licon.5c") + kit.rule("licon.1"), 6)
+    if device.min_width >= least:
+        width = Bound(device.min_width, "the kit's least diffusion width")
+    else:
+        width = Bound(least, "a stripe holds one contact with its enclosure")
+    length = Bound(max(least, device.min_length), width.least_reason)
+    return Limits(width=width, length=length)
 
 
 def draw(canvas, kind, width, length, fingers):
@@ -38,7 +48,7 @@ def draw(canvas, kind, width, length, fingers):
         xs = array(stripe.x0 + margin, stripe.x1 - margin, contact, 2 * contact)
         ys = array(stripe.y0 + margin, stripe.y1 - margin, contact, 2 * contact)
         if not xs or not ys:
-            raise ValueError(f"{canvas.cell.name}: stripe {width} x {length} um has no room for a contact")
+            raise LayoutError(f"{canvas.cell.name}: stripe {width} x {length} um has no room for a contact")
         for x in xs:
             for y in ys:
                 canvas.box("licon", Box(x, y, x + contact, y + contact))

@@ -5,7 +5,7 @@
 import math
 from dataclasses import dataclass, field
 
-from embrik.layout.canvas import Box, LayoutError, array, snap
+from embrik.layout.canvas import Bound, Box, LayoutError, Limits, array, snap
 
 # Dummy diffusion beyond the outermost active gate. This is the upper end
 # of the rule of thumb in "Dummies and Decaps in Schematics", section
@@ -64,6 +64,18 @@ def region_nets(fingers, dummies, net_a, net_b):
 
 def minimum_width(kit):
     return 2 * kit.rule("licon.5c") + 2 * RAIL_HEIGHT + kit.rule("m2.2")
+
+
+def limits(kit, device):
+    least = minimum_width(kit)
+    if device.min_width >= least:
+        width = Bound(device.min_width, "the kit's least transistor width")
+    else:
+        width = Bound(round(least, 6), "two met2 straps over each finger need it")
+    width.most, width.most_reason = device.max_width, "the last bin of the kit's models"
+    length = Bound(device.min_length, "the kit's least gate length", device.max_length,
+                   "the last bin of the kit's models")
+    return Limits(width=width, length=length)
 
 
 #----------------------------------------------------------------------

@@ -4,7 +4,7 @@
 
 from dataclasses import dataclass
 
-from embrik.layout.canvas import Box, array
+from embrik.layout.canvas import Bound, Box, Limits, array, snap
 
 # The kit's Magic tech file wants a head of 2.16 um beyond the body and
 # slot contacts 0.19 um wide and 2.0 um long (licon.1b, licon.1c).
@@ -24,6 +24,16 @@ class Resistor:
     extent: Box = None
 
 
+def limits(kit, device):
+    width = Bound(device.min_width, "the kit's least resistor width",
+                  values=list(device.widths), values_reason=f"{device.name} widths that the kit models")
+    # Magic reads the body as starting 0.08 um (licon.8a) inside each head,
+    # and poly.1a holds on what is left
+    length = Bound(round(device.min_length + 2 * kit.rule("licon.8a"), 6),
+                   "poly.1a on the body that Magic reads, 0.08 um short of each head")
+    return Limits(width=width, length=length, fingers=1)
+
+
 def draw(canvas, width, length):
     """Draws a resistor of body width by length um, running in y, heads below and above."""
     kit = canvas.kit
@@ -32,7 +42,11 @@ def draw(canvas, width, length):
     resistor.body = canvas.box("poly_res", Box(0, 0, width, length))
     canvas.box("npc", poly.grown(kit.rule("licon.15")))
     canvas.box("psdm", poly.grown(kit.rule("nsd.5a")))
-    canvas.box("urpm", poly.grown(0.2))
+    marker = poly.grown(0.2)
+    if marker.width < kit.rule("urpm.1a"):
+        half = kit.rule("urpm.1a") / 2
+        marker = Box(snap(poly.xc - half, kit.grid), marker.y0, snap(poly.xc + half, kit.grid), marker.y1)
+    canvas.box("urpm", marker)
 
     heads = []
     mcon = kit.rule("ct.1")

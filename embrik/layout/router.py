@@ -133,17 +133,20 @@ class Router:
         return [(VERTICAL, access.column, access.row), (VERTICAL, access.column, access.row + step)]
 
     def reserve_pins(self):
-        """Takes the access nodes of every pin before any net is routed."""
-        for net in self.nets.values():
-            for pin in net.pins:
-                options = [access for access in self.candidates(pin)
-                           if all(self.free(node, net.name) for node in self.stub_nodes(access))]
-                if not options:
-                    raise RoutingError(f"net {net.name}: pin {pin.name or pin.box} has no free track over it")
-                for access in options[:1]:
-                    for node in self.stub_nodes(access):
-                        self.owner[node] = net.name
-                    net.access.append(access)
+        """Takes the access nodes of every pin before any net is routed.
+
+        Pins with the fewest tracks over them choose first, so a wide
+        landing does not take the only track of a narrow one."""
+        pins = [(net, pin, self.candidates(pin)) for net in self.nets.values() for pin in net.pins]
+        pins.sort(key=lambda entry: len(entry[2]))
+        for net, pin, candidates in pins:
+            options = [access for access in candidates
+                       if all(self.free(node, net.name) for node in self.stub_nodes(access))]
+            if not options:
+                raise RoutingError(f"net {net.name}: pin {pin.name or pin.box} has no free track over it")
+            for node in self.stub_nodes(options[0]):
+                self.owner[node] = net.name
+            net.access.append(options[0])
 
     #------------------------------------------------------------------
     # Search

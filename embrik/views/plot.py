@@ -18,9 +18,9 @@ def plot(gds, lyp, png, width=1600, height=1000):
 
 
 def plot_description(description, out_root="build"):
-    folder = Path(out_root) / description.kit.name / description.cell
-    gds = folder / f"{description.cell}.gds"
+    folder = Path(out_root) / description.kit.name / description.name
+    gds = folder / f"{description.name}.gds"
     if not gds.is_file():
         raise FileNotFoundError(f"{gds} is not built, run make first")
     lyp = description.kit.root / "libs.tech/klayout/tech" / f"{description.kit.root.name}.lyp"
-    return plot(gds, lyp, folder / f"{description.cell}.png")
+    return plot(gds, lyp, folder / f"{description.name}.png")

@@ -36,7 +36,7 @@ def remove_first_dummy(source, target, description_path, device, side="left"):
 
     layout = db.Layout()
     layout.read(str(target))
-    cell = layout.cell(f"{description.cell}_{device}")
+    cell = layout.cell(f"{description.name}_{device}")
     gates = gate_shapes(layout, cell, description)
 
     # the generator draws as many dummies on each side
