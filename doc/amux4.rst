@@ -56,8 +56,8 @@ sizes are listed in embrik/cells/logic.py.
 4 Layout
 ========
 
-The four channel front ends (clamps and resistor) stand in a row at the
-top. Below them, the series switches of the four channels are split into
+The four channel front ends (clamps and resistor, the front-end cell of
+the channel datasheet) stand in a row at the top. Below them, the series switches of the four channels are split into
 halves and placed A B C D D C B A by the common-centroid placer, one row
 for each of TG2 PMOS, TG1 PMOS, TG1 NMOS and TG2 NMOS, so every channel has
 the same centroid. Each half is its own diffusion island with four dummy
@@ -68,8 +68,9 @@ the array.
 
 The project's grid router joins every net on a 0.8 um track grid, met3
 running vertically and met4 horizontally, with 0.4 um wires. It drops a
-via2 onto each met2 landing: the device straps, the gate straps, a pad on
-each ring, the resistor outputs and the gate pins. The router carries the
+via2 onto each met2 landing: the device straps, the gate straps, a strip
+along the top side of each ring, the resistor outputs and the gate pins.
+Pins with the fewest tracks over them take their tracks first. The router carries the
 channels to OUT, the gate lines from the sequencers to the switches, the
 logic's own nets, and both supplies to every ring and gate row. ``make
 plots`` writes a picture of the layout to build/sky130/amux4/amux4.png.
@@ -78,13 +79,13 @@ plots`` writes a picture of the layout to build/sky130/amux4/amux4.png.
 =========
 
 The figures below come from ``bash .ci/run`` on a clean clone of commit
-b0bf5f6, run on 2026-12-25, which ran ``signoff run
-signoff/amux4_sky130.toml`` in 420 s of CI time. The block is extracted
-with wire capacitance only (1311 fF of wiring), because with wire
-resistance each corner of the benches took over ten minutes. The channel
-cell keeps resistance in its extraction, and there ron at tt is 83 ohm
-higher (channel datasheet, section 6), so the figures of the block below
-are that much low.
+5eff343, run on 2026-12-25, which ran ``signoff run
+signoff/amux4_sky130.toml``. The whole CI run took 452 s. The block is
+extracted with wire capacitance only (1354 fF of wiring), because with
+wire resistance each corner of the benches took over ten minutes. With
+resistance extracted, the channel cell of commit aef0cdd read 83 ohm more
+at tt (channel datasheet, section 6), so the figures of the block below
+are about that much low.
 
 5.1 On-resistance
 -----------------
@@ -107,7 +108,7 @@ fs         1432 ohm            met
 =========  ==================  ========
 
 The misses come from the rail bodies of attempt 1 and stand in
-signoff/pending until the sizing study of step 4.
+signoff/pending until the sizing study.
 
 5.2 Sequencer edges
 -------------------
@@ -122,13 +123,13 @@ Corner     close SH   close T1   open T2    open T1    break
            to T1      to T2      to T1      to SH      before
                                                        make
 =========  =========  =========  =========  =========  ==========
-tt         6.70 ns    5.00 ns    3.79 ns    4.85 ns    10.73 ns
-ss_cold    10.45 ns   7.07 ns    4.98 ns    7.02 ns    15.90 ns
-ss_hot     9.95 ns    7.57 ns    5.84 ns    7.34 ns    16.05 ns
-ff_hot     5.08 ns    4.09 ns    3.12 ns    3.82 ns    8.40 ns
-ff_cold    4.40 ns    3.24 ns    2.39 ns    3.11 ns    6.94 ns
-sf         7.16 ns    5.36 ns    3.94 ns    5.18 ns    11.46 ns
-fs         6.32 ns    4.75 ns    3.69 ns    4.60 ns    10.15 ns
+tt         6.69 ns    5.07 ns    3.70 ns    4.93 ns    10.72 ns
+ss_cold    10.44 ns   7.19 ns    4.84 ns    7.30 ns    15.86 ns
+ss_hot     9.93 ns    7.68 ns    5.71 ns    7.43 ns    16.04 ns
+ff_hot     5.06 ns    4.15 ns    3.05 ns    3.87 ns    8.39 ns
+ff_cold    4.39 ns    3.29 ns    2.32 ns    3.17 ns    6.92 ns
+sf         7.14 ns    5.44 ns    3.84 ns    5.27 ns    11.44 ns
+fs         6.31 ns    4.81 ns    3.61 ns    4.66 ns    10.14 ns
 =========  =========  =========  =========  =========  ==========
 
 tests/test_logic.py compares the first delay inverter of a stage at tt
@@ -137,14 +138,15 @@ with an estimate from its saturation current and load, within 40 %.
 5.3 Area and layout checks
 --------------------------
 
-The layout is 9777 um2, from the same run. DRC, LVS (592 devices) and
-extraction pass. ``make checks`` in the same run gave the results below.
+The layout is 9868.8 um2, from the same run. DRC, LVS and extraction
+pass. ``make checks`` in the same run gave the results below.
 
 ==============  ===========================================================
 Check           Result
 ==============  ===========================================================
 dummies         32 switch halves, 4 dummy gates and 2.005 um of diffusion
-                on each side of each
+                on each side of each, the first dummy at the active pitch
+                and length
 rings           56 devices (32 switch halves, 8 shunts, 16 clamp stripes)
                 in closed, contacted and strapped rings of the right type.
                 The logic devices are listed and not judged, because they
@@ -163,6 +165,6 @@ mid_short_lvs   met2 bar from M0 to OUT across one   caught by LVS (M0 to M3 no
                 TG2 NMOS half of channel 0           longer match)
 narrow_series   TG1 fingers of every channel cut     not caught, because spec:ron
                 to a third of their width            fails without the fault too
-ring_gap        left segment of the tg2_n ring cut   caught by ``make checks``
-                away in the tswitch and channel
+ring_gap        left segment of every tg2_n ring     caught by ``make checks``
+                cut away
 ==============  ===================================  ===============================

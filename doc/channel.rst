@@ -60,25 +60,33 @@ tests/test_channel.py agrees within 2 %.
 
 The clamps and the resistor stand in one column left of the T-switch,
 with the n+ clamp below, the resistor in the middle and the p+ clamp
-above. The resistor runs vertically, and its lower head is level with
-the T-switch input track, to which a met2 strap carries X. A met2 pad bus
-joins both clamp plates and the upper resistor head.
+above. The column is one front-end cell (embrik/layout/front_end.py),
+which amux4 places four times. The resistor runs vertically, and its
+lower head is level with the T-switch input track, to which a met2 strap
+carries X. The pad bus is a met2 trunk left of the column, with a met2
+stub to each clamp plate and to the upper resistor head, so it crosses no
+other met2. tests/test_sizes.py builds the channel at every resistor width
+and finds each port on a net of its own.
 
 Each clamp sits in a closed ring of its own type and in a second ring of
 the opposite type, because it carries pad current. The n+ clamp has a
 p-tap ring to VSS inside an n-tap ring to VDD, whose nwell is a ring of
 minimum nwell width, so the clamp stays on the substrate. The p+ clamp has
 an n-tap ring to VDD in its nwell and a p-tap ring to VSS outside it. The
-inner rings are strapped to the T-switch rings in met2, and the outer
-rings reach the other clamp's inner ring in met3. ``make plots`` writes a
-picture of the layout to build/sky130/channel/channel.png.
+inner rings reach the T-switch rings in met2, in a straight line where
+the two ring sides share a height and through a met3 run in the gap where
+they do not. Two met3 links across the resistor, 0.4 um either side of
+the column's axis, join each clamp's outer ring to the other clamp's
+inner ring. ``make plots`` writes a picture of the layout to
+build/sky130/channel/channel.png.
 
 5 Layout checks
 ===============
 
 ``make checks`` runs the project's dummy and ring checks on every built
 cell and writes their reports beside each GDS. The table below gives
-their result for the channel in the CI run named in section 6.
+their result for the channel in the CI run of commit 5eff343 named in
+section 6.
 
 =========  ============  ==========  ======================================
 Device     Dummy gates   Diffusion   Rings, innermost first
@@ -99,7 +107,8 @@ clamp_p    no gates      no gates    ntap, then ptap, both closed,
 =========  ============  ==========  ======================================
 
 The dummy check measures only devices named in the description's matched
-groups (the series switches). The shunts are drawn with the same dummies,
+groups (the series switches), and requires the first dummy gate on each
+side at the pitch and length of the active gates. The shunts are drawn with the same dummies,
 but the check does not run on them. The 2.005 um figure agrees with 4
 dummies of 0.15 um at a 0.43 um pitch plus a 0.285 um end region, which
 tests/test_dummies.py also reads from the GDS coordinates.
@@ -107,12 +116,14 @@ tests/test_dummies.py also reads from the GDS coordinates.
 6 Figures
 =========
 
-The figures below come from ``bash .ci/run`` on a clean clone of commit
-aef0cdd, run on 2026-12-25, which ran ``signoff run
+The ron figures below come from ``bash .ci/run`` on a clean clone of
+commit aef0cdd, run on 2026-12-25, which ran ``signoff run
 signoff/amux4_sky130.toml`` with wire and contact resistance extracted.
-The ron bench sweeps IN from 0 to VDD with OUT 10 mV below it and prints
-the largest resistance. The specification allows at most 2000 ohm at
-every corner.
+That commit routed the front end before the front-end cell of section 4,
+and no bench of the present configuration measures the channel alone, so
+these figures are not repeated for the layout of section 4. The ron bench
+sweeps IN from 0 to VDD with OUT 10 mV below it and prints the largest
+resistance. The specification allows at most 2000 ohm at every corner.
 
 =========  ===========  ========
 Corner     ron          Status
@@ -126,15 +137,17 @@ sf         2127 ohm     missed
 fs         1521 ohm     met
 =========  ===========  ========
 
-The layout is 999.68 um2 and carries 141.6 fF of wiring capacitance, from
-the same run. DRC, LVS and extraction pass. The misses come from the rail
-bodies of attempt 1 and stand in signoff/pending until the sizing study of
-step 4.
+The misses come from the rail bodies of attempt 1 and stand in
+signoff/pending until the sizing study.
+
+The layout of section 4 is 1018.99 um2 and carries 143.1 fF of wiring
+capacitance, from ``bash .ci/run`` on a clean clone of commit 5eff343,
+run on 2026-12-25, in which DRC, LVS and extraction pass.
 
 7 Faults
 ========
 
 The faults of the specification are planted against the amux4 block and
 listed in the amux4 datasheet, section 6. The ring_gap patch cuts the
-left segment of the tg2_n ring in the channel and in the tswitch, and
-``make checks`` fails on both.
+left segment of every tg2_n ring, the channel's among them, and ``make
+checks`` fails.
