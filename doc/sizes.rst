@@ -48,6 +48,8 @@ channel_res_2p85       channel   res_xhigh_po of 2.85 um
 channel_res_5p73       channel   res_xhigh_po of 5.73 um
 channel_narrowest      channel   clamp stripes of 0.29 by 0.29 um, the least
                                  resistor and MOS
+channel_supply_offset  channel   supply ring sides less than a via2 pitch
+                                 apart in height, from a random size draw
 channel_wide_clamps    channel   clamp stripes of 40.005 and 25 um at odd
                                  grid lengths, a 10.005 um resistor body
 channel_plan           channel   the sizing study's starting point: TG1 of
