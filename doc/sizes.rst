@@ -85,34 +85,35 @@ tswitch_bad_name           a name that cannot name a cell
 =========
 
 The results below come from ``bash .ci/run`` on a clean clone of commit
-5eff343, run on 2026-12-25, whose ``signoff run
+605c82f, run on 2026-12-25, whose ``signoff run
 signoff/sizes_sky130.toml`` ended SIGNOFF PASS. Every case passed DRC in
 the kit's KLayout deck and in Magic's full rules, LVS with pins and device
 sizes, and extraction. ``make checks`` in the same run passed the dummy
 and ring checks on every case. The ratio column gives the least ratio of
 closed to open current over tt, ss_cold and ff_hot, with its corner.
 
-=====================  ============  ===========  ====================
-Case                   Area (um2)    Wiring (fF)  Least ratio
-=====================  ============  ===========  ====================
-tswitch_narrowest      214.3         34.3         71900 at ff_hot
-tswitch_odd_grid       349.3         55.0         9370 at ss_cold
-tswitch_widest         4559.5        512.2        2460000 at ff_hot
-tswitch_long           663.1         118.4        150000 at ff_hot
-tswitch_longest_gate   836.5         97.7         18800 at ff_hot
-channel_res_0p35       1003.7        141.6        5240 at ff_hot
-channel_res_0p69       1082.3        142.1        3030 at ff_hot
-channel_res_1p41       1082.3        142.4        6110 at ff_hot
-channel_res_2p85       1082.3        142.7        11500 at ff_hot
-channel_res_5p73       1082.3        143.6        20100 at ff_hot
-channel_narrowest      424.3         44.4         74200 at ff_hot
-channel_wide_clamps    4484.4        315.4        2660 at ff_hot
-channel_plan           3292.8        1010.0       117000 at ff_hot
-amux4_narrowest        4605.2        814.4        14300 at ff_hot
-amux4_odd_grid         13052.7       1357.3       7550 at ss_cold
-=====================  ============  ===========  ====================
+======================  ============  ===========  ====================
+Case                    Area (um2)    Wiring (fF)  Least ratio
+======================  ============  ===========  ====================
+tswitch_narrowest       214.3         34.3         71900 at ff_hot
+tswitch_odd_grid        349.3         55.0         9370 at ss_cold
+tswitch_widest          4559.5        512.2        2.46e6 at ff_hot
+tswitch_long            663.1         118.4        150000 at ff_hot
+tswitch_longest_gate    836.5         97.7         18800 at ff_hot
+channel_res_0p35        1003.7        141.6        5240 at ff_hot
+channel_res_0p69        1082.3        142.1        3030 at ff_hot
+channel_res_1p41        1082.3        142.4        6110 at ff_hot
+channel_res_2p85        1082.3        142.7        11500 at ff_hot
+channel_res_5p73        1082.3        143.6        20100 at ff_hot
+channel_narrowest       424.3         44.4         74200 at ff_hot
+channel_supply_offset   1940.1        147.1        43700 at ff_hot
+channel_wide_clamps     4484.4        315.4        2660 at ff_hot
+channel_plan            3292.8        1010.0       117000 at ff_hot
+amux4_narrowest         4605.2        814.4        14300 at ff_hot
+amux4_odd_grid          13052.7       1357.3       7550 at ss_cold
+======================  ============  ===========  ====================
 
-The same CI run took 452 s, against 336 s for a clean clone of 73f1496,
+The same CI run took 420 s, against 336 s for a clean clone of 73f1496,
 the commit before the size cases, on the same machine.
 
 The bench's ratio is compared in tests/test_sizes.py with a stand-in
