@@ -9,11 +9,11 @@ from embrik import description as description_module
 from embrik.cells import BUILDERS
 from embrik.description import DescriptionError
 from embrik.layout.canvas import LayoutError
-from embrik.layout.centroid import PlacementError
 from embrik.layout.router import RoutingError
 from embrik.views import spice
 
-REFUSALS = (LayoutError, PlacementError, RoutingError)
+# PlacementError is a LayoutError
+REFUSALS = (LayoutError, RoutingError)
 
 
 def build(path, out_root="build"):
