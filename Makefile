@@ -9,7 +9,7 @@ CELLS   := $(wildcard cells/*/*.yaml)
 SIZES   := $(wildcard tests/cases/sizes/*.yaml)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup cells size-bench test checks signoff check plots studies clean
+.PHONY: all setup cells size-bench test checks signoff check characterise plots studies clean
 
 all: cells
 
@@ -68,6 +68,19 @@ signoff: cells
 	done; exit $$status
 
 check: test checks signoff
+
+# Full sweeps of the amux4 benches, which CI runs in a short form: every
+# tenth of VDD in ac.sp and all 24 slots in qinj.sp
+FULL := build/characterise/benches
+
+characterise: cells
+	rm -rf $(FULL) && mkdir -p $(FULL)
+	cp benches/*.sp $(FULL)/
+	sed -i 's/^set levels = ( 0 0.5 1 )$$/set levels = ( 0 0.1 0.2 0.3 0.4 0.5 0.6 0.7 0.8 0.9 1 )/' $(FULL)/ac.sp
+	sed -i 's/^set slots = 10$$/set slots = 24/' $(FULL)/qinj.sp
+	grep -q '^set levels = ( 0 0.1 ' $(FULL)/ac.sp
+	grep -q '^set slots = 24$$' $(FULL)/qinj.sp
+	signoff run signoff/amux4_sky130.toml --only spec -D decks=$(FULL) --out build/characterise/amux4_sky130
 
 # Decks behind the design review figures, run outside CI
 studies:

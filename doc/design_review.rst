@@ -10,10 +10,13 @@ This document holds every fault found in the amux4 plan (the embrik
 architecture) and what became of it. The plan's review before design work
 found eleven faults, DR1 to DR11 of the design review of the plan, and the
 plan was fixed as stated there. A second review of the plan raised three
-more cases, two of which were run as short schematic decks on SKY130. The
-project stands at step 3 of the architecture, section 8, with the tswitch,
-channel and amux4 cells drawn and through DRC, LVS and extraction, so most
-rows name the later step that will cover them.
+more cases, two of which were run as short schematic decks on SKY130. Two
+later reviews found DR12 to DR16 in the revised plan and DR17 to DR21 in
+the SG13G2 guard with tracking off-gates. The project stands at step 5
+of the architecture, section 8. The tswitch, channel and amux4 cells are
+drawn and pass DRC, LVS and extraction in the sign-off runs, with the size
+cases of step 4, and every bench of step 5 runs on the extracted amux4.
+Most rows therefore name the later step that will cover them.
 
 1 Findings of the plan's review
 ===============================
@@ -39,8 +42,9 @@ ideal drivers and no layout.
      - Attempt 3 ties the inner node of a split TG2 to the guard through a
        CMOS shunt, and the follower is budgeted for the leakage it carries
        (architecture, sections 3.4 and 3.5).
-     - Not built yet. Step 4, leak bench on attempt 3 at ff and 27 C, both
-       directions.
+     - The leak bench of step 5 runs on the drawn attempt 1 at ff and
+       27 C, in both directions, in every sign-off run. Attempt 3 is
+       measured in steps 6 and 7 on SKY130 and in step 10 on SG13G2.
    * - DR2
      - SG13G2 ff, 27 C, 1.32 V, far side 5 mV from OUT. Gate tunnelling of
        TG2's NMOS puts 6.0 pA per um on OUT, about 410 pA for four
@@ -50,7 +54,7 @@ ideal drivers and no layout.
        near 8 um and the guard must hold M within about 1 mV of OUT. The
        row is expected to end out of reach on SG13G2 unless attempt 3
        meets it (architecture, section 3.2).
-     - Not built yet. Step 4, sizing study, and step 5, leak bench on
+     - Not built yet. Step 10, SG13G2 sizing study and leak bench on
        amux4_sg13g2.
    * - DR3
      - SKY130 ff, 27 C, OUT low and inputs high, perfect guard. The drain
@@ -61,8 +65,9 @@ ideal drivers and no layout.
      - Leakage is read at OUT in both directions on the fingered device as
        drawn, and TG2's length and finger width follow from this floor
        (architecture, sections 3.1 and 3.2).
-     - Not built yet. Step 4, leak bench on the extracted netlist, both
-       directions.
+     - The leak bench of step 5 reads OUT in both directions on the
+       extracted netlist of the drawn attempt 1 in every sign-off run. The
+       sized TG2 is measured in steps 6 and 7.
    * - DR4
      - SKY130 tt, 100 um gates, input at 0 V, opening edge. TG1 opening
        first injects 312 to 342 fC and TG2 first 160 to 177 fC (limit
@@ -76,7 +81,9 @@ ideal drivers and no layout.
      - The sequencer of amux4 drives the three gate lines in this order,
        and the seq bench holds each step and the break-before-make gap to
        at least 1 ns at every corner on the extracted block. The qinj
-       bench at 0, VDD/2 and VDD on every edge is step 4.
+       bench of step 5 runs at 0, VDD/2 and VDD on every edge of the drawn
+       attempt 1 in every sign-off run. The sized TG2 is measured in steps
+       6 and 7.
    * - DR5
      - SKY130 ff_hot, S1 = S0 = 1, EN high. 9 um of off pfet_01v8 at
        L = 0.15 um leaks 510 nA, which with a 500 nA follower passes the
@@ -86,8 +93,10 @@ ideal drivers and no layout.
        and the supply budget is a table per item (architecture, sections
        1.2 and 3.5).
      - The decoder and sequencer gates are drawn at L of 0.5 um or more
-       (tests/test_logic.py checks every transistor). The supply bench at
-       ff_hot on every address is step 4.
+       (tests/test_logic.py checks every transistor). The supply bench of
+       step 5 runs at ff_hot on every address of the drawn attempt 1 in
+       every sign-off run. The body switches and line drivers of the sized
+       channel are measured in steps 6 and 7.
    * - DR6
      - SKY130 tt, pad 2 at -0.5 V with every shunt on one guard. The
        follower would need 73 uA, the guard falls to -0.38 V and the
@@ -96,8 +105,8 @@ ideal drivers and no layout.
      - M keeps its own shunt to VSS and only the inner node of TG2 is
        guarded, so an overdriven pad cannot drag the guard (architecture,
        section 3.4).
-     - Not built yet. Step 7, crossings run with a pad driven 0.5 V beyond
-       each rail.
+     - Not built yet. Step 11, crossings run with a pad driven 0.5 V
+       beyond each rail.
    * - DR7
      - With amux4_sky130:spec pending as a whole because leakage failed,
        ron at 3517 ohm still gave SIGNOFF OPEN and exit 0. Narrowed to the
@@ -107,7 +116,7 @@ ideal drivers and no layout.
        for spec and faults (architecture, section 6).
      - signoff/pending, whose rows name single items, printed by CI on
        every run. The decap spec rows stand whole until the decap bench
-       names them in step 6.
+       names them in step 8.
    * - DR8
      - On a clean clone, make and pytest run before the sign-off run, so
        the datasheet and the Verilog-A model have no figures and the
@@ -115,7 +124,7 @@ ideal drivers and no layout.
      - serious
      - Those views are built after ``signoff run`` in .ci/run, from that
        run's report.json and values.csv (architecture, section 6).
-     - Not built yet. Step 7, .ci/run building those views after the
+     - Not built yet. Step 11, .ci/run building those views after the
        sign-off run on a clean clone.
    * - DR9
      - Channel 0 open with M0 shorted to OUT. The shunt ties OUT to VSS
@@ -127,8 +136,11 @@ ideal drivers and no layout.
        fault. The fault is planted, and if it does not catch it stays a
        listed miss with this analysis and blocks the release. Attempt 3
        may let it catch (architecture, section 7).
-     - Not built yet. Step 4, faults check mid_short_iso, once the ac bench
-       exists.
+     - The fault mid_short_iso is a [[fault]] entry in
+       signoff/amux4_sky130.toml that must fail spec:isolation, and the ac
+       bench of step 5 runs on the drawn attempt 1 in every sign-off run.
+       Whether the fault catches is recorded in doc/amux4.rst. Attempt 3
+       is measured in steps 6 and 7.
    * - DR10
      - res_xhigh_po reads 1.37 times its tt value at ss_cold, so beside two
        700 ohm gates the series resistor can be at most about 365 ohm at
@@ -144,7 +156,7 @@ ideal drivers and no layout.
        load.
      - minor
      - Stated in the bandwidth budget (architecture, section 3.6).
-     - Not built yet. Step 5, ac bench on the extracted amux4_sg13g2.
+     - Not built yet. Step 10, ac bench on the extracted amux4_sg13g2.
 
 2 Second review of the plan
 ===========================
@@ -170,8 +182,8 @@ was run. No case was run on SG13G2.
        and 2 mV sigma offset passes the corners while about 60 % of dies
        exceed 200 pA.
      - not built yet
-     - No guard, follower or leak bench exists. The 60 % follows from a
-       normal offset, since P(abs(0.3 mV + z 2 mV) > 1 mV) = 0.62 for z
+     - No guard or follower exists before step 10. The 60 % follows from
+       a normal offset, since P(abs(0.3 mV + z 2 mV) > 1 mV) = 0.62 for z
        of unit sigma.
    * - 2
      - TG2 keeps rail bodies in every attempt of the sizing study. A
@@ -182,17 +194,17 @@ was run. No case was run on SG13G2.
      - The deck confirms the case, since TG2 alone would need about 745 um
        for 2000 ohm with rail bodies against about 37 um with tied bodies.
        The drawn tswitch is attempt 1 with rail bodies and misses ron at
-       ss_cold. The fix belongs to the sizing study of step 4, which does
-       not exist yet; the rows spec:ron and study:channel_sizing in
-       signoff/pending hold the case.
+       ss_cold. The fix belongs to the sizing study of step 6, and the
+       rows spec:ron and study:channel_sizing in signoff/pending hold the
+       case.
    * - 3
      - The bandwidth bench names no DC input level, so its AC source sits
        at 0 V, where Ron may be half of its peak near mid-supply, and the
        bench can miss the worst bandwidth.
      - not built yet
-     - The ac bench of step 4 does not exist. The deck confirms the case,
-       since a bandwidth read at 0 V is 24 times too high at tt and about
-       1900 times at ss_cold.
+     - The ac bench of step 5 did not exist then. The deck confirms the
+       case, since a bandwidth read at 0 V is 24 times too high at tt and
+       about 1900 times at ss_cold.
 
 The figures below were printed by studies/review2/run.sh, run on
 2026-12-25 with the decks of commit 99e7bc6, which no later commit has
@@ -297,7 +309,7 @@ built. Each rule is written into its description in the step named.
      - Step
      - Rule
    * - guard and follower
-     - 4, 5
+     - 10
      - Every design with the guard runs the leak bench over 30 fixed-seed
        mismatch samples at ff, 27 C, in both directions, and the worst
        magnitude must not exceed 200 pA. The row is a spec row of the
@@ -308,15 +320,226 @@ built. Each rule is written into its description in the step named.
        it, so the row must be met when the guard is added. Until then the
        reason of the leakage row in signoff/pending carries the case.
    * - channel sizing study
-     - 4
+     - 6, 10
      - Attempts 2 and 3 switch the bodies of TG2 as well as those of TG1.
        The charge that TG2's body switching couples into OUT is counted
        against the 50 fC of the charge row. Every attempt is sized on a
        schematic netlist at ss_cold, in 5 um fingers as drawn, before it
        is drawn. This changes the architecture, section 3.4, so the change
-       gets the same review as the plan before step 4 starts.
+       gets the same review as the plan before step 6 starts.
    * - ac bench
-     - 4
+     - 5
      - The bandwidth is measured at several DC input levels from 0 to VDD,
        among them the level where the ron sweep peaks at that corner, and
        the lowest bandwidth of each channel is printed.
+
+3 Review of the revised plan
+============================
+
+The plan was revised after attempt 1 was drawn and measured (ron
+113 kohm at ss_cold on the extracted amux4) and after case 2 of the
+second review. Both series gates now have switched bodies,
+the sequencer drives body lines, SG13G2 splits TG2 around a guarded node,
+every half of a channel stands in its own wells, generators name rules by
+role, and every size that a description accepts must draw clean. The
+design review of the plan, section 3, gives five faults in the revised
+plan, worked with short ngspice decks on bare devices. The gmin case was
+run again on one device, a 7 um nfet_01v8 at L = 0.25 um at ff, 27 C and
+1.98 V, which reads 3.56 pA with the default gmin and 1.58 pA with
+1e-16 S. No limit was eased.
+
+The findings and what covers them are listed in Table 6.
+
+.. list-table:: Table 6. Findings DR12 to DR16
+   :header-rows: 1
+   :widths: 6 34 9 29 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - DR12
+     - SG13G2 ff_hot, 1.32 V, EN high, inputs at VDD. The guard holds G
+       of the three open channels at 1.32 V while their shunts hold M at
+       0 V. Each 160 um TG2a at minimum L then leaks about 1.0 uA (453 nA
+       in the NMOS, 544 nA in the PMOS), so the follower must source
+       about 3 uA. The budget allowed 600 nA for the follower and the
+       supply row is 1000 nA.
+     - serious
+     - Every schematic attempt also runs the supply bench at ff_hot. A
+       feasibility run showed that a longer NMOS leaks more on SG13G2
+       (594 to 4108 nA per 160 um from L = 0.13 to 0.5 um at ff_hot).
+       TG2's PMOS devices at L = 0.5 um free enough of the ron budget for
+       TG2a's NMOS to shrink to 10 um. The guard then carries 204 nA for
+       four channels and the supply reads 738 nA. Attempt 3 takes that
+       split (architecture, sections 3.4 and 3.5).
+     - Not built yet. Step 10, supply bench at ff_hot on every SG13G2
+       attempt, on the schematic and on the extracted amux4_sg13g2.
+   * - DR13
+     - SG13G2 follower. Holding 0.4 mV over 30 mismatch samples needs an
+       input pair of about 1050 um2 (NMOS) or 335 um2 (PMOS). Its gate
+       current at ff, 27 C (0.2 to 7 pA per um2) is more than the 45 to
+       56 pA that TG2b's tunnelling leaves of 200 pA. Several pF of its
+       gate on OUT take attempt 2's 5.66 MHz at ss_cold below 5 MHz
+       (4.3 MHz with 3 pF). TG2b cannot be narrowed instead, because it
+       is 2263 of the 2814 ohm.
+     - serious
+     - The follower's capacitance on OUT counts in the bandwidth budget
+       (architecture, section 3.6). Attempt 3 needs no offset
+       cancellation. TG2b's off-gates track the guard at about 0.2 V
+       inside it, so four channels tolerate about 5 mV of offset instead
+       of 0.5 mV. The follower's input pairs are thick-oxide, with no
+       measurable gate current and about 0.3 pF on OUT. With an ideal
+       bias reference the feasibility run read at worst 122 pA over 30
+       mismatch samples at ff, 27 C and 5.67 MHz at ss_cold
+       (architecture, sections 1.1, 1.2 and 3.4).
+     - Not built yet. Step 10, SG13G2 sizing study with the leak bench
+       over 30 mismatch samples at ff, 27 C and the ac bench with the
+       follower in place.
+   * - DR14
+     - ngspice places 1 pS of gmin across every junction, and the
+       extracted netlist holds one device per finger. At ff, 27 C four
+       channels of 21 fingers read 262 pA with the default gmin and
+       96 pA with 1e-16 S. Ten antiphase dummy fingers on OUT read
+       39.6 pA against 0.004 pA.
+     - serious
+     - The leak bench sets gmin to 1e-15 S or below, prints the value
+       used, and is compared once with a hand figure for a known device
+       (architecture, section 2.4).
+     - The leak bench of step 5 lowers gmin to 1e-15 S and prints the
+       value used. tests/test_leak_bench.py compares the bench with a
+       hand figure for a diode of known saturation current and a known
+       resistor on a stand-in netlist. The diode reads its 0.10 pA within
+       10 %, and the same deck with the default gmin reads 1.9 pA.
+   * - DR15
+     - SKY130, channel closed at 0 V input. The tap ring of the PMOS well
+       is tied to VDD while the body switch connects the well to M. This
+       draws about 0.1 mA and holds the well at VDD, so Ron returns to
+       the rail-body 113 kohm at ss_cold, and LVS sees the two nets
+       merged. On SG13G2, TG2b's well on G cannot share the well of TG1.
+     - minor
+     - Rings are assigned by the net of the well they contact. An
+       isolated p-well is ringed by its body taps, then by the deep n-well
+       or NWell ring at VDD, then by a p-tap ring at VSS. A body ring
+       counts as no guard, and the ring check reads the net of each ring
+       (architecture, sections 1.3 and 5).
+     - Not built yet. Step 7, the SKY130 channel drawn with switched
+       bodies, with ring check tests on a body ring alone and ring_gap on
+       both kinds of ring.
+   * - DR16
+     - SG13G2. TG1 or TG2a at a third of its width raises the total ron
+       at ss_cold from 2814 to about 3056 ohm, only 1.9 % over the row.
+       A better attempt 3 would let the fault pass.
+     - minor
+     - The patch narrows every series switch of one channel to a third
+       of its width (architecture, section 7).
+     - Not built yet. Step 7 on SKY130 and step 10 on SG13G2. The SKY130
+       patch of today stays a listed fault, because spec:ron fails
+       without it.
+
+The review did not cover layout coupling, well capacitances after
+extraction, body switch and sequencer timing (including whether the 1 us
+charge window covers the whole sequence at ss_cold), the guard node's
+charge on EN edges, latch-up with switched wells, or the CI time of the
+size cases.
+
+4 Review of the SG13G2 guard with tracking off-gates
+====================================================
+
+A feasibility run after the findings of section 3 changed SG13G2's
+attempt 3. TG2b's off-gates track the guard, the follower's input pairs
+are thick-oxide, and TG2's PMOS devices move to L = 0.5 um. The design
+review of the plan, section 4, reran the feasibility decks with one
+change per case and gives five faults. No limit was eased.
+
+The findings and what covers them are listed in Table 7.
+
+.. list-table:: Table 7. Findings DR17 to DR21
+   :header-rows: 1
+   :widths: 6 34 9 29 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - DR17
+     - SG13G2, EN falling, inputs at VDD, 10 pF on OUT. The PMOS lines of
+       TG2a and TG2b must rise to vpoff, which only a 10 nA source pulls
+       up. vpoff falls from 1.20 to 0.39 V, the PMOS devices of the open
+       channels turn on and OUT drops by 0.31 V. That is 3.1 pC at tt and
+       7.9 pC at ff_hot with real drivers (limit 50 fC). Line drivers at
+       long L leak 31 nA from vpoff at ff_hot and collapse it, which
+       costs 253 uA of supply.
+     - serious
+     - Each opening line is driven to its rail first and then handed to
+       its tracking level, which moves it in the direction its follower
+       is strong. The line drivers on SG13G2 are at minimum length. The
+       charge and supply benches use the real drivers (architecture,
+       sections 1.1 and 3.4).
+     - Not built yet. Step 10, qinj and supply benches with real line
+       drivers at every corner on amux4_sg13g2. On SKY130 the same
+       benches with real line drivers come in the sizing study of step 6
+       and in step 7.
+   * - DR18
+     - SG13G2 supply. The budget is 50 + 100 + 50 + 50 + 750 = 1000 nA,
+       and the guard was measured at 738 nA on an ideal 10 nA reference.
+       Each nA of reference costs 32 nA at ff_hot and minimum line
+       drivers add about 15 nA. At ff_hot with OUT high the supply then
+       reads about 1013 nA before the reference's own branch.
+     - serious
+     - The study holds a stated supply margin at ff_hot before drawing.
+       The supply bench contains a real reference with its start-up and
+       the line drivers at every corner. The follower's fixed multiples
+       of its bias are cut where the offset allows (architecture,
+       sections 3.4 and 3.5).
+     - Not built yet. Step 10, supply bench at every corner on the
+       schematic and on the extracted amux4_sg13g2. On SKY130 the supply
+       bench with real line drivers comes in the sizing study of step 6
+       and in step 7.
+   * - DR19
+     - SG13G2 attempt 3. The 10 um NMOS of TG2a and the 4 um NMOS of
+       TG2b are single fingers. Drawn as two halves for the ABBA row,
+       ron rises from 2698 to 2940 ohm and bandwidth falls from 5.67 to
+       5.20 MHz at ss_cold. That leaves 60 ohm and about 0.4 pF for
+       extraction.
+     - serious
+     - The study sizes attempt 3 as drawn, in halves, with a stated
+       extraction reserve on ron and bandwidth. Leakage over 30 samples
+       and supply are then run again (architecture, section 3.4).
+     - Not built yet. Step 10, sizing study figures on the drawn halves,
+       then the ac and ron benches on the extracted amux4_sg13g2.
+   * - DR20
+     - One dummy gate at pitch per half over OUT's diffusion. Eight PMOS
+       dummies with their gates at the off rail give 38.7 pA each with
+       OUT low (310 pA). Dummies with their gates on G add 67 pA per mV
+       of guard offset.
+     - serious
+     - A dummy over OUT's diffusion has its gate and both diffusions on
+       OUT, and every leak bench contains the dummies (architecture,
+       section 1.3).
+     - The SKY130 attempt 1 layout has no dummy on OUT's diffusion,
+       because every TG2 dummy sits on M. The leak bench of step 5 runs
+       on the extracted netlist, which holds every drawn dummy. Dummies
+       on OUT arrive with the sized channel in step 7 (SKY130) and step
+       10 (SG13G2), where the leak run over 30 samples belongs to the
+       guarded SG13G2 design.
+   * - DR21
+     - Pad 2 at -0.5 V with channel 0 closed at VDD. The 160 um TG1
+       overpowers the 2 um shunt and M goes to -0.2 V. The follower then
+       sources 7.5 uA through TG2a and the guard moves by 5.7 mV. The
+       error of the selected channel stays under 20 uV.
+     - minor
+     - The plan no longer claims that M's own shunt holds M against an
+       overdriven pad (the fix of DR6). The crossings run records the pad
+       current, the follower current and the guard offset as rows, and
+       the M shunt is sized against them or the behaviour is listed
+       (architecture, section 3.4).
+     - Not built yet. Step 11, crossings run.
+
+The review did not cover layout coupling and isolation, follower
+stability over mismatch and on the real guard line, a real reference and
+its start-up, sequencer timing against the charge window at ss_cold,
+latch-up of the isolated wells under pad overdrive, area, or the SKY130
+channel.

@@ -61,3 +61,11 @@ def test_wrong_stand_in_prints_no_figure(tmp_path):
     result, figures, channels = run_bench(tmp_path, CASES / "wrong_ports.sp")
     assert result.returncode != 0
     assert figures == []
+
+
+# the resistor check cannot run without x0 to x3
+def test_stand_in_without_resistor_nodes_fails(tmp_path):
+    result, figures, channels = run_bench(tmp_path, CASES / "unlabelled.sp")
+    assert result.returncode != 0
+    assert figures == []
+    assert "error: the resistor nodes cannot be read" in result.stdout

@@ -285,7 +285,7 @@ def test_channel_nets_apart(width, tmp_path):
 def test_amux4_nets_apart(tmp_path):
     folder = build(SIZES / "amux4_odd_grid.yaml", out_root=tmp_path)
     assert label_nets(folder / "amux4_odd_grid.gds") == sorted(
-        ["IN0", "IN1", "IN2", "IN3", "OUT", "S0", "S1", "EN", "VDD", "VSS"])
+        ["IN0", "IN1", "IN2", "IN3", "OUT", "S0", "S1", "EN", "VDD", "VSS", "X0", "X1", "X2", "X3"])
 
 
 # a planted short must show as one net of two labels

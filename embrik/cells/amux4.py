@@ -192,6 +192,10 @@ def layout(description):
         # resistor output and the clamp rings to the router
         out_x, out_y = front_generator.via_point(canvas, front.output.moved(dx, dy), side="right")
         add(landing(canvas, out_x, out_y, net("X", index), f"series_r {group}"))
+
+        # A bare label, no pin, keeps the net's name in a faulted extraction,
+        # where the benches still check that the resistor holds its range.
+        canvas.label("met2", net("X", index), out_x, out_y)
         for clamp, inner_net, outer_net in (("lower", "VSS", "VDD"), ("upper", "VDD", "VSS")):
             inner = front.ring_side(clamp, "inner", "top").moved(dx, dy)
             outer = front.ring_side(clamp, "outer", "top").moved(dx, dy)

@@ -4,4 +4,8 @@ B0 in0 out I = V(in0, out) / (1000 + 1000 * (1.8 - V(in0))) * (V(s0) < 0.9 ? 1 :
 B1 in1 out I = V(in1, out) / (1000 + 1000 * (1.8 - V(in1))) * (V(s0) > 0.9 ? 1 : 0) * (V(s1) < 0.9 ? 1 : 0)
 B2 in2 out I = V(in2, out) / (1000 + 1000 * (1.8 - V(in2))) * (V(s0) < 0.9 ? 1 : 0) * (V(s1) > 0.9 ? 1 : 0)
 B3 in3 out I = V(in3, out) / (1000 + 1000 * (1.8 - V(in3))) * (V(s0) > 0.9 ? 1 : 0) * (V(s1) > 0.9 ? 1 : 0)
+Rx0 in0 x0 1
+Rx1 in1 x1 1
+Rx2 in2 x2 1
+Rx3 in3 x3 1
 .ends amux4

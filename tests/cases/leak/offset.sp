@@ -1,0 +1,8 @@
+* offset.sp: amux4 stand-in whose x0 always sits 1 V above in0
+.subckt amux4 in0 in1 in2 in3 out s0 s1 en vdd vss
+Vx0    x0   in0  1
+Rx1    in1  x1   1
+Rx2    in2  x2   1
+Rx3    in3  x3   1
+Rleak  out  vss  10g
+.ends amux4

@@ -1,0 +1,200 @@
+#----------------------------------------------------------------------
+# test_qinj_bench.py: qinj bench on behavioural amux4 stand-ins
+#----------------------------------------------------------------------
+
+import re
+
+import pytest
+
+from benchrun import BENCHES, CASES, run
+
+BENCH    = BENCHES / "qinj.sp"
+QINJ     = CASES / "qinj"
+VDD      = 1.8
+LOAD     = 10e-12
+KICK     = 27.78e-15
+LEVELS   = (0, 50, 100)
+EDGE     = re.compile(r"^charge_(\w+)_level(\d+)_fc$")
+CLOSING  = ("en_rise_from0", "en_rise_from1", "en_rise_from3", "en_rise_from2")
+FIRST_10 = ["en_rise_from0", "s0_rise_from0_en1", "s1_rise_from1_en1", "s0_fall_from3_en1",
+            "s1_fall_from2_en1", "s1_rise_from0_en1", "s0_rise_from2_en1", "s1_fall_from3_en1",
+            "s0_fall_from1_en1", "en_fall_from0"]
+
+# one full swing across the kick capacitor, shared with the load
+KICK_FC  = KICK * VDD * LOAD / (LOAD + KICK) * 1e15
+QUIET_FC = 0.5
+
+
+def edited(source, target, swaps):
+    lines = source.read_text().splitlines()
+    for old, new in swaps:
+        assert lines.count(old) == 1, old
+        lines[lines.index(old)] = new
+    target.write_text("\n".join(lines) + "\n")
+    return target
+
+
+# CI runs the bench as it stands, over its first ten slots. The full
+# walk is the form make characterise runs.
+def full(tmp_path):
+    return edited(BENCH, tmp_path / "qinj_full.sp", [("set slots = 10", "set slots = 24")])
+
+
+def lengthened(tmp_path, slot_us):
+    return edited(BENCH, tmp_path / "qinj_long.sp", [
+        (".param slot = 1.25u", f".param slot = {slot_us:g}u"),
+        ("set slot = 1.25e-6",  f"set slot = {slot_us:g}e-6"),
+    ])
+
+
+def with_delays(tmp_path, case, *swaps):
+    text = (QINJ / case).read_text()
+    for old, new in swaps:
+        assert old in text, old
+        text = text.replace(old, new)
+    stand_in = tmp_path / case
+    stand_in.write_text(text)
+    return stand_in
+
+
+def edges(result):
+    read = {}
+    for name, value in result.printed:
+        match = EDGE.match(name)
+        if match:
+            read[match.group(1), int(match.group(2))] = value
+    return read
+
+
+def assert_kicked(read, prefix, count):
+    kicked = [key for key in read if key[0].startswith(prefix)]
+    assert len(kicked) == count * len(LEVELS)
+    for key, charge in read.items():
+        if key in kicked:
+            assert charge == pytest.approx(KICK_FC, rel=0.02), key
+        else:
+            assert charge < QUIET_FC, key
+
+
+#----------------------------------------------------------------------
+# Known kicks
+#----------------------------------------------------------------------
+
+@pytest.mark.parametrize("case", ["en_kick.sp", "en_inverted.sp"])
+def test_en_kick_of_either_sign(tmp_path, case):
+    result = run(tmp_path, full(tmp_path), QINJ / case)
+    assert result.returncode == 0, result.stderr
+    assert_kicked(edges(result), "en_", 8)
+    assert result.figures["charge_fc"] == pytest.approx(KICK_FC, rel=0.02)
+
+
+def test_s1_kick_lands_on_s1_edges(tmp_path):
+    result = run(tmp_path, full(tmp_path), QINJ / "s1_kick.sp")
+    assert result.returncode == 0, result.stderr
+    read = edges(result)
+    assert_kicked(read, "s1_", 8)
+    assert read["s1_rise_from1_en1", 50] == pytest.approx(KICK_FC, rel=0.02)
+    assert read["s1_fall_from2_en0", 100] == pytest.approx(KICK_FC, rel=0.02)
+
+
+def test_ci_form_reads_first_ten_slots(tmp_path):
+    result = run(tmp_path, BENCH, QINJ / "en_kick.sp")
+    assert result.returncode == 0, result.stderr
+    read = edges(result)
+    assert sorted(read) == sorted((edge, level) for edge in FIRST_10 for level in LEVELS)
+    assert_kicked(read, "en_", 2)
+    assert result.figures["charge_fc"] == pytest.approx(KICK_FC, rel=0.02)
+
+
+# The first ten slots change the address only with EN high, and open
+# and close channel 0 only.
+@pytest.mark.xfail(strict=True, reason="qinj.sp as run in CI (set slots = 10) reads no "
+                   "select edge with EN low and no EN edge away from address 0")
+def test_ci_form_reads_en_low_edges(tmp_path):
+    result = run(tmp_path, BENCH, QINJ / "s0_kick_en_low.sp")
+    assert result.figures["charge_fc"] == pytest.approx(KICK_FC, rel=0.02)
+
+
+#----------------------------------------------------------------------
+# Window after the last sequencer line
+#----------------------------------------------------------------------
+
+# A kick 1.4 us after EN lies within 1 us of a line at 600 ns but not of
+# one at 300 ns. Slots of 2 us leave room for a kick at 1.7 us.
+@pytest.mark.parametrize("line_ns, kick_us, counted", [
+    (600, 1.4, True),
+    (600, 1.7, False),
+    (300, 1.4, False),
+])
+def test_window_follows_last_line(tmp_path, line_ns, kick_us, counted):
+    stand_in = with_delays(tmp_path, "window.sp", ("td=600n", f"td={line_ns}n"),
+                           ("td=1.4u", f"td={kick_us:g}u"))
+    result = run(tmp_path, lengthened(tmp_path, 2), stand_in)
+    assert result.returncode == 0, result.stderr
+
+    read = edges(result)
+    if counted:
+        assert_kicked(read, "en_", 2)
+    else:
+        assert max(read.values()) < QUIET_FC
+
+
+# The edge sits 100 ns into a 1.25 us slot, so a line later than 150 ns
+# pushes the window past the slot end.
+@pytest.mark.parametrize("line_ns, fits", [(400, False), (100, True)])
+def test_late_line_overruns_slot(tmp_path, line_ns, fits):
+    stand_in = with_delays(tmp_path, "late_line.sp", ("td=400n", f"td={line_ns}n"))
+    result = run(tmp_path, BENCH, stand_in)
+    overruns = [line for line in result.errors() if line.startswith("error: slot")]
+    if fits:
+        assert result.returncode == 0, result.stderr
+        assert overruns == []
+        assert "charge_fc" in result.figures
+    else:
+        assert result.returncode != 0
+        assert overruns
+        assert "charge_fc" not in result.figures
+
+
+#----------------------------------------------------------------------
+# Precharge
+#----------------------------------------------------------------------
+
+def test_precharge_recovers_drained_out(tmp_path):
+    result = run(tmp_path, full(tmp_path), QINJ / "drained.sp")
+    assert result.returncode == 0, result.stderr
+    read = edges(result)
+    for level in LEVELS:
+        assert read["en_rise_from0", level] < QUIET_FC
+    for level in (50, 100):
+        drained = read["en_fall_from0", level]
+        assert drained > 0.5 * level / 100 * VDD * LOAD * 1e15
+        for edge in CLOSING:
+            assert read[edge, level] < 0.01 * drained, edge
+
+
+# A 1 ohm switch into 10 pF rings under trapezoidal integration and
+# opens on part of the recovered step.
+def test_precharge_leaves_no_residue(tmp_path):
+    result = run(tmp_path, full(tmp_path), QINJ / "drained.sp")
+    read = edges(result)
+    for level in LEVELS:
+        for edge in CLOSING:
+            assert read[edge, level] < QUIET_FC, (edge, level)
+
+
+#----------------------------------------------------------------------
+# Broken stand-ins
+#----------------------------------------------------------------------
+
+def test_missing_port_fails(tmp_path):
+    result = run(tmp_path, BENCH, QINJ / "wrong_ports.sp")
+    assert result.returncode != 0
+    assert "charge_fc" not in result.figures
+
+
+def test_offset_node_stops_the_run(tmp_path):
+    result = run(tmp_path, BENCH, QINJ / "offset.sp")
+    assert result.returncode != 0
+    assert result.errors()
+    assert "charge_fc" not in result.figures
