@@ -283,41 +283,87 @@ foreach channel 0 1 2 3
     echo "bw_mhz = $least"
     alter @Vac{$channel}[acmag] = 0
 
-    * isolation through 1 kohm, inputs at VDD/2
+    * Isolation through 1 kohm, inputs at VDD/2. OUT floats in DC with EN
+    * low, so two solvers must agree on the figure within 0.5 dB.
     alter Vlevel dc = 0.5
     alter @Vac{$channel}[acmag] = 1
     alter Rs{$channel} = 1000
 
     alter Vbiten dc = 0
     set solved = 0
-    foreach solver 1 2 3 4
+    set passing = 0
+    set alone = 1e30
+    set readings = 0
+    foreach solver 1 2 3 4 5 6 7
         if $solved eq 0
             if $solver eq 1
-                option noopiter=1
-                option gminsteps=0
-                option srcsteps=20
+                option noopiter=0
+                option gminsteps=1
+                option srcsteps=1
             end
             if $solver eq 2
-                option noopiter=0
+                option noopiter=1
                 option gminsteps=1
                 option srcsteps=1
             end
             if $solver eq 3
                 option noopiter=1
-                option gminsteps=1
-                option srcsteps=1
+                option gminsteps=0
+                option srcsteps=20
             end
             if $solver eq 4
                 option noopiter=1
                 option gminsteps=0
                 option srcsteps=200
             end
+            if $solver eq 5
+                option noopiter=1
+                option gminsteps=0
+                option srcsteps=50
+            end
+            if $solver eq 6
+                option noopiter=1
+                option gminsteps=100
+                option srcsteps=0
+            end
+            if $solver eq 7
+                option noopiter=1
+                option gminsteps=0
+                option srcsteps=500
+            end
             op
             let runaway = 1e30
             let runaway = vecmax(((abs(v(xdut.x0) - v(in0)) - 2k * abs(i(Vac0))) gt 0) * (abs(v(xdut.x0) - v(in0)) - 2k * abs(i(Vac0))) + 10 * (abs(i(Vac0)) gt 20m) + ((abs(v(xdut.x1) - v(in1)) - 2k * abs(i(Vac1))) gt 0) * (abs(v(xdut.x1) - v(in1)) - 2k * abs(i(Vac1))) + 10 * (abs(i(Vac1)) gt 20m) + ((abs(v(xdut.x2) - v(in2)) - 2k * abs(i(Vac2))) gt 0) * (abs(v(xdut.x2) - v(in2)) - 2k * abs(i(Vac2))) + 10 * (abs(i(Vac2)) gt 20m) + ((abs(v(xdut.x3) - v(in3)) - 2k * abs(i(Vac3))) gt 0) * (abs(v(xdut.x3) - v(in3)) - 2k * abs(i(Vac3))) + 10 * (abs(i(Vac3)) gt 20m))
             if runaway lt 0.1
-                set solved = 1
                 ac lin 1 1meg 1meg
+                let coupled = abs(v(out))
+                if coupled eq 0
+                    echo "error: nothing of channel $channel reaches OUT"
+                    quit 1
+                end
+                let reading = -db(coupled)
+                set reading = $&reading
+                let count = $passing + 1
+                set passing = $&count
+                if $solver eq 1
+                    set alone = $reading
+                end
+                set position = 0
+                foreach earlier $readings
+                    if $position gt 0
+                        let gap = abs($reading - $earlier)
+                        if gap le 0.5
+                            set solved = 1
+                            set iso = $reading
+                        end
+                    end
+                    let next = $position + 1
+                    set position = $&next
+                end
+                if $solved eq 0
+                    echo "note: solver $solver reads $reading dB, looking for a second solver that agrees"
+                    set readings = ( $readings $reading )
+                end
             else
                 echo "note: solver $solver left a resistor at $&runaway V, retrying"
             end
@@ -327,16 +373,18 @@ foreach channel 0 1 2 3
         end
     end
     if $solved eq 0
-        echo "error: no solver found an operating point with the resistors in range"
+        if $passing eq 1
+            if $alone lt 1e29
+                echo "note: only direct Newton keeps the resistors in range, so its reading stands alone"
+                set solved = 1
+                set iso = $alone
+            end
+        end
+    end
+    if $solved eq 0
+        echo "error: no two solvers agree on the isolation of channel $channel within 0.5 dB"
         quit 1
     end
-    let coupled = abs(v(out))
-    if coupled eq 0
-        echo "error: nothing of channel $channel reaches OUT"
-        quit 1
-    end
-    let iso = -db(coupled)
-    set iso = $&iso
     echo "iso_channel{$channel}_open_db = $iso"
     if $iso lt $worst_iso
         set worst_iso = $iso
@@ -349,34 +397,79 @@ foreach channel 0 1 2 3
     alter Vbit1 dc = $&bit1
     alter Vbiten dc = 1
     set solved = 0
-    foreach solver 1 2 3 4
+    set passing = 0
+    set alone = 1e30
+    set readings = 0
+    foreach solver 1 2 3 4 5 6 7
         if $solved eq 0
             if $solver eq 1
-                option noopiter=1
-                option gminsteps=0
-                option srcsteps=20
+                option noopiter=0
+                option gminsteps=1
+                option srcsteps=1
             end
             if $solver eq 2
-                option noopiter=0
+                option noopiter=1
                 option gminsteps=1
                 option srcsteps=1
             end
             if $solver eq 3
                 option noopiter=1
-                option gminsteps=1
-                option srcsteps=1
+                option gminsteps=0
+                option srcsteps=20
             end
             if $solver eq 4
                 option noopiter=1
                 option gminsteps=0
                 option srcsteps=200
             end
+            if $solver eq 5
+                option noopiter=1
+                option gminsteps=0
+                option srcsteps=50
+            end
+            if $solver eq 6
+                option noopiter=1
+                option gminsteps=100
+                option srcsteps=0
+            end
+            if $solver eq 7
+                option noopiter=1
+                option gminsteps=0
+                option srcsteps=500
+            end
             op
             let runaway = 1e30
             let runaway = vecmax(((abs(v(xdut.x0) - v(in0)) - 2k * abs(i(Vac0))) gt 0) * (abs(v(xdut.x0) - v(in0)) - 2k * abs(i(Vac0))) + 10 * (abs(i(Vac0)) gt 20m) + ((abs(v(xdut.x1) - v(in1)) - 2k * abs(i(Vac1))) gt 0) * (abs(v(xdut.x1) - v(in1)) - 2k * abs(i(Vac1))) + 10 * (abs(i(Vac1)) gt 20m) + ((abs(v(xdut.x2) - v(in2)) - 2k * abs(i(Vac2))) gt 0) * (abs(v(xdut.x2) - v(in2)) - 2k * abs(i(Vac2))) + 10 * (abs(i(Vac2)) gt 20m) + ((abs(v(xdut.x3) - v(in3)) - 2k * abs(i(Vac3))) gt 0) * (abs(v(xdut.x3) - v(in3)) - 2k * abs(i(Vac3))) + 10 * (abs(i(Vac3)) gt 20m))
             if runaway lt 0.1
-                set solved = 1
                 ac lin 1 1meg 1meg
+                let coupled = abs(v(out))
+                if coupled eq 0
+                    echo "error: nothing of channel $channel reaches OUT"
+                    quit 1
+                end
+                let reading = -db(coupled)
+                set reading = $&reading
+                let count = $passing + 1
+                set passing = $&count
+                if $solver eq 1
+                    set alone = $reading
+                end
+                set position = 0
+                foreach earlier $readings
+                    if $position gt 0
+                        let gap = abs($reading - $earlier)
+                        if gap le 0.5
+                            set solved = 1
+                            set iso = $reading
+                        end
+                    end
+                    let next = $position + 1
+                    set position = $&next
+                end
+                if $solved eq 0
+                    echo "note: solver $solver reads $reading dB, looking for a second solver that agrees"
+                    set readings = ( $readings $reading )
+                end
             else
                 echo "note: solver $solver left a resistor at $&runaway V, retrying"
             end
@@ -386,16 +479,18 @@ foreach channel 0 1 2 3
         end
     end
     if $solved eq 0
-        echo "error: no solver found an operating point with the resistors in range"
+        if $passing eq 1
+            if $alone lt 1e29
+                echo "note: only direct Newton keeps the resistors in range, so its reading stands alone"
+                set solved = 1
+                set iso = $alone
+            end
+        end
+    end
+    if $solved eq 0
+        echo "error: no two solvers agree on the isolation of channel $channel within 0.5 dB"
         quit 1
     end
-    let coupled = abs(v(out))
-    if coupled eq 0
-        echo "error: nothing of channel $channel reaches OUT"
-        quit 1
-    end
-    let iso = -db(coupled)
-    set iso = $&iso
     echo "iso_channel{$channel}_closed_db = $iso"
     if $iso lt $worst_iso
         set worst_iso = $iso
