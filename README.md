@@ -44,7 +44,7 @@ The folders below hold the project.
 
 ## 4 Status
 
-The amux4, channel and tswitch cells pass DRC, LVS and extraction on SKY130, and their figures are in doc/amux4.rst, doc/channel.rst and doc/tswitch.rst. The size cases of the generators and their results are in doc/sizes.rst. `make checks` runs the project's dummy and ring checks on every built cell. Every row of the specification that is not met or not built yet stands in signoff/pending with its reason, and doc/design_review.rst lists the faults found in the plan and what covers them.
+The amux4, channel and tswitch cells pass DRC, LVS and extraction on SKY130, and their figures are in doc/amux4.rst, doc/channel.rst and doc/tswitch.rst. Every row of the amux4 specification is measured on the extracted block (section 7), and attempt 1 of the sizing study meets the supply and isolation rows. The size cases of the generators and their results are in doc/sizes.rst. `make checks` runs the project's dummy and ring checks on every built cell. Every row of the specification that is not met or not built yet stands in signoff/pending with its reason, and doc/design_review.rst lists the faults found in the plan and what covers them.
 
 ## 5 Cell descriptions
 
