@@ -410,8 +410,9 @@ The findings and what covers them are listed in Table 6.
      - The leak bench of step 5 lowers gmin to 1e-15 S and prints the
        value used. tests/test_leak_bench.py compares the bench with a
        hand figure for a diode of known saturation current and a known
-       resistor on a stand-in netlist. The diode reads its 0.10 pA within
-       10 %, and the same deck with the default gmin reads 1.9 pA.
+       resistor on a stand-in netlist. The test requires the diode to read
+       its 0.10 pA within 10 %, and the same deck with the default gmin
+       to read more than twice that.
    * - DR15
      - SKY130, channel closed at 0 V input. The tap ring of the PMOS well
        is tied to VDD while the body switch connects the well to M. This

@@ -45,4 +45,13 @@ def test_missing_port_fails(tmp_path):
 
 def test_open_channel_is_not_read(tmp_path):
     result = run(tmp_path, BENCH, RONMM / "open.sp")
-    assert result.returncode != 0 or "ron_channel2_mid_ohm" not in result.figures
+    assert result.returncode != 0
+    assert "ron_channel2_mid_ohm" not in result.figures
+    assert "ron_delta_ohm" not in result.figures
+
+
+def test_offset_node_stops_the_run(tmp_path):
+    result = run(tmp_path, BENCH, RONMM / "offset.sp")
+    assert result.returncode != 0
+    assert result.errors()
+    assert "ron_delta_ohm" not in result.figures
