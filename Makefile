@@ -9,7 +9,7 @@ CELLS   := $(wildcard cells/*/*.yaml)
 SIZES   := $(wildcard tests/cases/sizes/*.yaml)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup cells size-bench test checks signoff check characterise plots studies clean
+.PHONY: all setup cells size-bench test checks signoff check characterise plots studies study-benches study-channel clean
 
 all: cells
 
@@ -49,10 +49,12 @@ plots: cells
 test: cells
 	$(PY) -m pytest -q tests
 
-# Layout checks of every cell, reports beside its GDS
+# Layout checks of every drawn cell, reports beside its GDS. A cell with
+# a schematic only is named on stderr and has no layout to check.
 checks: cells
 	@status=0; for description in $(CELLS) $(SIZES); do \
-	    folder=$$($(PY) -m embrik folder $$description) || { status=1; continue; }; \
+	    folder=$$($(PY) -m embrik folder --drawn $$description) || { status=1; continue; }; \
+	    [ -n "$$folder" ] || continue; \
 	    cell=$$(basename $$folder); \
 	    $(PY) -m embrik.checks.dummies $$folder/$$cell.gds $$description > $$folder/dummies.txt; \
 	    result=$$?; cat $$folder/dummies.txt; [ $$result -eq 0 ] || status=1; \
@@ -85,6 +87,47 @@ characterise: cells
 # Decks behind the design review figures, run outside CI
 studies:
 	sh studies/review2/run.sh
+
+# Channel sizing study on the candidates' schematics, outside CI. The
+# switched-body sequencer adds four body lines a channel and takes
+# microseconds to open and close, so qinj reads 40 lines in 8 us slots.
+STUDY     := build/studies/channel_sizing
+CANDIDATE ?= a3_feasibility
+CORNERS   ?= tt,ss_cold,ss_hot,ff_hot,ff_cold,sf,fs
+BENCHES   ?= ron seq leak supply qinj ac ronmm
+SLOTS     ?= 10
+JOBS      ?= 2
+TAG       ?= all
+LINES     := $(foreach channel,0 1 2 3,$(foreach line,sh shb t1 t1b t2 t2b brb br bc bcb,$(line)_$(channel)))
+
+# Source stepping fails on the switched-body schematic only after
+# minutes, so qinj tries gmin stepping first. The sizing form reads ron
+# and ac on channel 0 alone, because the four channels of a schematic
+# are one netlist repeated.
+FORM      ?= full
+DECKS     := $(STUDY)/benches-$(FORM)-$(SLOTS)
+
+study-benches:
+	rm -rf $(DECKS) && mkdir -p $(DECKS)
+	cp benches/*.sp $(DECKS)/
+	sed -i 's/^set lines = ( sh_0 .* )$$/set lines = ( $(LINES) )/' $(DECKS)/qinj.sp
+	sed -i 's/^set slots = 10$$/set slots = $(SLOTS)/' $(DECKS)/qinj.sp
+	sed -i 's/^\.param slot = 1\.25u$$/.param slot = 8u/; s/^set slot = 1\.25e-6$$/set slot = 8e-6/' $(DECKS)/qinj.sp
+	grep -q '^set lines = ( sh_0 shb_0 t1_0 t1b_0 t2_0 t2b_0 brb_0 ' $(DECKS)/qinj.sp
+	grep -q '^set slots = $(SLOTS)$$' $(DECKS)/qinj.sp
+	grep -q '^\.param slot = 8u$$' $(DECKS)/qinj.sp
+	grep -q '^set slot = 8e-6$$' $(DECKS)/qinj.sp
+	sed -i 's/^    foreach solver 1 2 3 4$$/    foreach solver 3 1 2 4/' $(DECKS)/qinj.sp
+	grep -q '^    foreach solver 3 1 2 4$$' $(DECKS)/qinj.sp
+	if [ "$(FORM)" = sizing ]; then \
+	    sed -i 's/^foreach channel 0 1 2 3$$/foreach channel 0/' $(DECKS)/ron.sp $(DECKS)/ac.sp; \
+	    grep -q '^foreach channel 0$$' $(DECKS)/ron.sp && grep -q '^foreach channel 0$$' $(DECKS)/ac.sp; \
+	else [ "$(FORM)" = full ]; fi
+
+study-channel: setup study-benches
+	$(PY) -m embrik build --out $(STUDY)/$(CANDIDATE) studies/channel_sizing/candidates/$(CANDIDATE).yaml
+	signoff sim studies/channel_sizing/channel_sky130.toml $(BENCHES) --schematic --corner $(CORNERS) -j $(JOBS) \
+	    -D candidate=$(CANDIDATE) -D decks=$(DECKS) --out $(STUDY)/runs/$(CANDIDATE)-$(TAG)
 
 clean:
 	rm -rf build

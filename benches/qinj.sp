@@ -76,12 +76,14 @@ Vs1    s1   0 PWL(
 + {22*slot+lead} {vdd}  {22*slot+lead+edge} 0 )
 
 .control
+* sequencer lines that bound each window
+set lines = ( sh_0 shb_0 t1_0 t1b_0 t2_0 t2b_0 sh_1 shb_1 t1_1 t1b_1 t2_1 t2b_1 sh_2 shb_2 t1_2 t1b_2 t2_2 t2b_2 sh_3 shb_3 t1_3 t1b_3 t2_3 t2b_3 )
+
 save v(out) v(vdd) v(in0) v(in1) v(in2) v(in3)
 + v(xdut.x0) v(xdut.x1) v(xdut.x2) v(xdut.x3)
-+ v(xdut.sh_0) v(xdut.shb_0) v(xdut.t1_0) v(xdut.t1b_0) v(xdut.t2_0) v(xdut.t2b_0)
-+ v(xdut.sh_1) v(xdut.shb_1) v(xdut.t1_1) v(xdut.t1b_1) v(xdut.t2_1) v(xdut.t2b_1)
-+ v(xdut.sh_2) v(xdut.shb_2) v(xdut.t1_2) v(xdut.t1b_2) v(xdut.t2_2) v(xdut.t2b_2)
-+ v(xdut.sh_3) v(xdut.shb_3) v(xdut.t1_3) v(xdut.t1b_3) v(xdut.t2_3) v(xdut.t2b_3)
+foreach line $lines
+    save v(xdut.{$line})
+end
 
 * slot timing, kept equal to the parameters above
 set slot = 1.25e-6
@@ -182,7 +184,7 @@ foreach percent 0 50 100
 
             * last crossing of VDD/2 by any sequencer line in the slot
             let last = start
-            foreach line sh_0 shb_0 t1_0 t1b_0 t2_0 t2b_0 sh_1 shb_1 t1_1 t1b_1 t2_1 t2b_1 sh_2 shb_2 t1_2 t1b_2 t2_2 t2b_2 sh_3 shb_3 t1_3 t1b_3 t2_3 t2b_3
+            foreach line $lines
                 let trace = v(xdut.{$line})
                 meas tran settled find v(xdut.{$line}) at=$&bound
                 let away = ((trace - half) * (settled - half)) lt 0

@@ -13,15 +13,17 @@ def main(argv=None):
     commands = parser.add_subparsers(dest="command", required=True)
     build_command = commands.add_parser("build", help="netlist and GDS of each description")
     build_command.add_argument("descriptions", nargs="+")
+    build_command.add_argument("--out", default="build", help="root of the build folders")
     plot_command = commands.add_parser("plot", help="PNG picture of each built layout")
     plot_command.add_argument("descriptions", nargs="+")
     folder_command = commands.add_parser("folder", help="build folder of each description")
     folder_command.add_argument("descriptions", nargs="+")
+    folder_command.add_argument("--drawn", action="store_true", help="only cells that have a layout")
     arguments = parser.parse_args(argv)
     if arguments.command == "build":
-        return build.main(arguments.descriptions)
+        return build.main(arguments.descriptions, arguments.out)
     if arguments.command == "folder":
-        return build.folder_main(arguments.descriptions)
+        return build.folder_main(arguments.descriptions, arguments.drawn)
     return build.plot_main(arguments.descriptions)
 
 

@@ -28,7 +28,7 @@ def build(path, out_root="build"):
     # of the generators, but it is still reported against the description.
     try:
         netlist = spice.render(builder.netlist(description), source=Path(path).as_posix())
-        layout = builder.layout(description)
+        layout = builder.layout(description) if drawn(builder) else None
     except REFUSALS as error:
         key = getattr(error, "key", None) or "(layout)"
         raise DescriptionError(path, key, f"the generators cannot draw it: {error}") from None
@@ -36,20 +36,31 @@ def build(path, out_root="build"):
     folder = folder_of(description, out_root)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / f"{description.name}.spice").write_text(netlist)
-    layout.write(str(folder / f"{description.name}.gds"))
+    gds = folder / f"{description.name}.gds"
+    if layout is None:
+        # a stale GDS of an earlier drawn cell must not pass for this one
+        gds.unlink(missing_ok=True)
+    else:
+        layout.write(str(gds))
     return folder
+
+
+def drawn(builder):
+    """False for a builder that writes a schematic only, until its cell is drawn."""
+    return builder.layout is not None
 
 
 def folder_of(description, out_root="build"):
     return Path(out_root) / description.kit.name / description.name
 
 
-def main(paths):
+def main(paths, out_root="build"):
     failed = 0
     for path in paths:
         try:
-            folder = build(path)
-            print(f"built {path} -> {folder}")
+            folder = build(path, out_root)
+            schematic = not drawn(BUILDERS[description_module.load(path).cell])
+            print(f"built {path} -> {folder}" + (" (schematic only, no layout yet)" if schematic else ""))
         except DescriptionError as error:
             print(f"error: {error}", file=sys.stderr)
             failed += 1
@@ -66,18 +77,27 @@ def plot_main(paths):
     failed = 0
     for path in paths:
         try:
-            print(f"plotted {plot_description(description_module.load(path))}")
+            description = description_module.load(path)
+            if not drawn(BUILDERS[description.cell]):
+                print(f"{path}: schematic only, no layout to plot", file=sys.stderr)
+                continue
+            print(f"plotted {plot_description(description)}")
         except (DescriptionError, FileNotFoundError) as error:
             print(f"error: {error}", file=sys.stderr)
             failed += 1
     return 1 if failed else 0
 
 
-def folder_main(paths):
+def folder_main(paths, drawn_only=False):
+    """Build folder of each description; with drawn_only, only of cells that have a layout."""
     failed = 0
     for path in paths:
         try:
-            print(folder_of(description_module.load(path)))
+            description = description_module.load(path)
+            if drawn_only and not drawn(BUILDERS[description.cell]):
+                print(f"{path}: schematic only, no layout to check", file=sys.stderr)
+                continue
+            print(folder_of(description))
         except DescriptionError as error:
             print(f"error: {error}", file=sys.stderr)
             failed += 1

@@ -12,7 +12,7 @@ from embrik.kits import KitError, load_kit
 from embrik.layout.limits import limits as generator_limits
 
 CELL_KEYS   = {"cell": str, "kit": str, "supply": (int, float), "devices": dict}
-OPTIONAL    = {"matched": list, "name": str}
+OPTIONAL    = {"matched": list, "name": str, "sequence": list}
 DEVICE_KEYS = {"device": str, "width": (int, float), "length": (int, float), "fingers": int}
 
 # Cell names go into SPICE subcircuits and GDS cells unchanged
@@ -33,6 +33,9 @@ class Role:
     kind: str
     even: bool = False
     why_even: str = ""
+    optional: bool = False
+    least_length: float = 0.0
+    why_length: str = ""
 
 
 @dataclass
@@ -55,6 +58,7 @@ class Description:
     supply: float
     devices: dict = field(default_factory=dict)
     matched: list = field(default_factory=list)
+    sequence: list = field(default_factory=list)
 
     def device(self, name):
         if name not in self.devices:
@@ -103,7 +107,7 @@ def check_size(path, key, value, kit, bound):
 def check_roles(path, cell, devices, roles):
     """Every device that the cell's builder needs, of its kind, and no other."""
     for name, role in roles.items():
-        if name not in devices:
+        if name not in devices and not role.optional:
             raise DescriptionError(path, f"devices.{name}", f"missing, cell {cell} needs a device of kind "
                                    f"{role.kind} here")
     for name, size in devices.items():
@@ -117,6 +121,23 @@ def check_roles(path, cell, devices, roles):
                                    f"cell {cell} needs kind {role.kind} here")
         if role.even and size.fingers % 2:
             raise DescriptionError(path, prefix + "fingers", f"{size.fingers} is odd, {role.why_even}")
+        if size.length < role.least_length - 1e-9:
+            raise DescriptionError(path, prefix + "length", f"{size.length} um is under the "
+                                   f"{role.least_length:g} um that cell {cell} needs here, {role.why_length}")
+
+
+def check_sequence(path, cell, sequence, stages):
+    """A closing order that names every stage of the cell's sequencer once."""
+    if stages is None:
+        raise DescriptionError(path, "sequence", f"cell {cell} has no sequencer stages to order")
+    for index, stage in enumerate(sequence):
+        if not isinstance(stage, str) or stage not in stages:
+            raise DescriptionError(path, f"sequence[{index}]", f"{stage!r} is not a stage of cell {cell} "
+                                   f"({', '.join(stages)})")
+    missing = [stage for stage in stages if stage not in sequence]
+    if missing or len(sequence) != len(stages):
+        raise DescriptionError(path, "sequence", f"must name each of {', '.join(stages)} exactly once"
+                               + (f", {', '.join(missing)} missing" if missing else ""))
 
 
 #----------------------------------------------------------------------
@@ -185,8 +206,17 @@ def load(path):
     if roles is not None:
         check_roles(path, data["cell"], devices, roles)
 
+    # closing order of the sequencer stages, for cells that take one
+    stages = builder_stages(data["cell"])
+    sequence = data.get("sequence")
+    if sequence is not None:
+        check_sequence(path, data["cell"], sequence, stages)
+    elif stages is not None:
+        raise DescriptionError(path, "sequence", f"missing key, cell {data['cell']} needs the closing order "
+                               f"of {', '.join(stages)}")
+
     return Description(path=path, cell=data["cell"], name=cell_name, kit=kit, supply=float(data["supply"]),
-                       devices=devices, matched=matched)
+                       devices=devices, matched=matched, sequence=list(sequence or []))
 
 
 def builder_roles(cell):
@@ -196,3 +226,9 @@ def builder_roles(cell):
     from embrik.cells import BUILDERS
     builder = BUILDERS.get(cell)
     return None if builder is None else builder.DEVICES
+
+
+def builder_stages(cell):
+    """Sequencer stages of a builder, or None for a cell without them."""
+    from embrik.cells import BUILDERS
+    return getattr(BUILDERS.get(cell), "STAGES", None)

@@ -1,0 +1,368 @@
+#----------------------------------------------------------------------
+# amux4_switched.py: amux4 with switched bodies, schematic
+#----------------------------------------------------------------------
+
+from embrik.cells import channel, logic, tswitch
+from embrik.description import Role
+from embrik.layout import centroid
+from embrik.layout import mos as mos_generator
+from embrik.layout.gates import gate_netlist
+
+PORTS    = ["IN0", "IN1", "IN2", "IN3", "OUT", "S0", "S1", "EN", "VDD", "VSS"]
+CHANNELS = ["A", "B", "C", "D"]
+
+# Sequencer stages by name: line that is high while the stage is on,
+# its antiphase line, the drivers of the two, and the replica that a
+# slow stage is sensed on.
+STAGES = {
+    "shunt":   ("SHB", "SH",  "driver", "driver", None),
+    "tg1":     ("T1",  "T1B", "driver", "driver", None),
+    "tg2":     ("T2",  "T2B", "t2",     "t2b",    "gate"),
+    "rails":   ("BRB", "BR",  "body",   "body",   "body"),
+    "channel": ("BC",  "BCB", "body",   "body",   "body"),
+}
+LINES = [line for on, off, *_ in STAGES.values() for line in (on, off)]
+
+# Wells of the series gates: body net prefix, gate, input-side node.
+WELLS = [
+    ("BN1", "tg1", "X", "nmos"),
+    ("BP1", "tg1", "X", "pmos"),
+    ("BN2", "tg2", "M", "nmos"),
+    ("BP2", "tg2", "M", "pmos"),
+]
+
+# Series gates in switched wells: device, net A, net B, gate line, body.
+SERIES = [
+    ("tg1_n", "X", "M",   "T1",  "BN1"),
+    ("tg1_p", "X", "M",   "T1B", "BP1"),
+    ("tg2_n", "M", "OUT", "T2",  "BN2"),
+    ("tg2_p", "M", "OUT", "T2B", "BP2"),
+]
+SHUNTS = [
+    ("shunt_n", "M", "VSS", "SH",  "VSS"),
+    ("shunt_p", "M", "VSS", "SHB", "VDD"),
+]
+
+# Dummies on OUT take the antiphase TG2 line, and their wells sit on OUT.
+DUMMIES = [
+    ("dummy_n", "T2B"),
+    ("dummy_p", "T2"),
+]
+
+HALVES = "the common-centroid row splits it into two equal halves"
+LOGIC  = "every logic and body-switch device is at 0.5 um or more, against off-state leakage"
+
+DEVICES = dict(channel.DEVICES)
+for device, *_ in SERIES:
+    DEVICES[device] = Role(DEVICES[device].kind, even=True, why_even=HALVES)
+DEVICES.update({
+    "dummy_n":      Role("nmos", even=True, why_even=HALVES, optional=True),
+    "dummy_p":      Role("pmos", even=True, why_even=HALVES, optional=True),
+    "body_rail_n":  Role("nmos", least_length=0.5, why_length=LOGIC),
+    "body_rail_p":  Role("pmos", least_length=0.5, why_length=LOGIC),
+    "body_node_n":  Role("nmos", least_length=0.5, why_length=LOGIC),
+    "body_node_p":  Role("pmos", least_length=0.5, why_length=LOGIC),
+    "drive_t2_n":   Role("nmos", least_length=0.5, why_length=LOGIC),
+    "drive_t2_p":   Role("pmos", least_length=0.5, why_length=LOGIC),
+    "drive_t2b_n":  Role("nmos", least_length=0.5, why_length=LOGIC),
+    "drive_t2b_p":  Role("pmos", least_length=0.5, why_length=LOGIC),
+    "drive_body_n": Role("nmos", least_length=0.5, why_length=LOGIC),
+    "drive_body_p": Role("pmos", least_length=0.5, why_length=LOGIC),
+    "load_body":    Role("nmos", optional=True),
+    "replica_gate_n": Role("nmos", optional=True),
+    "replica_gate_p": Role("pmos", optional=True),
+    "replica_body_n": Role("nmos", optional=True),
+    "replica_body_p": Role("pmos", optional=True),
+})
+
+# Fixed logic gates in um: kind, wn, ln, wp, lp. The sense inverters
+# are skewed so that a slow line counts as fully on only past about
+# 55 % of VDD and as fully off only under about 30 %.
+GATES = {
+    "inv":      ("inv",   0.42, 0.50, 0.84, 0.50),
+    "driver":   ("inv",   0.84, 0.50, 1.15, 0.50),
+    "nand2":    ("nand2", 1.00, 0.50, 1.00, 0.50),
+    "nand3":    ("nand3", 1.00, 0.50, 0.42, 0.50),
+    "nand4":    ("nand4", 1.00, 0.50, 0.42, 0.50),
+    "nor2":     ("nor2",  0.84, 0.50, 1.15, 0.50),
+    "aoi21":    ("aoi21", 1.00, 0.50, 1.15, 0.50),
+    "sense_hi": ("inv",   0.42, 4.00, 1.15, 0.50),
+    "sense_lo": ("inv",   1.15, 0.50, 0.42, 4.00),
+}
+
+
+# switches of the slow line drivers
+SWITCH_WIDTH  = {"n": 0.84, "p": 0.84}
+SWITCH_LENGTH = 0.50
+
+
+def net(prefix, index):
+    if prefix in ("OUT", "VDD", "VSS"):
+        return prefix
+    if prefix in ("X", "M"):
+        return f"{prefix}{index}"
+    return f"{prefix}_{index}"
+
+
+#----------------------------------------------------------------------
+# Devices
+#----------------------------------------------------------------------
+
+def shares(kit, size, dummies):
+    """Drain and source area and perimeter of each finger, as drawn.
+
+    Each finger takes its share of every region beside it: an end region
+    belongs to one finger, an inner one is shared by two."""
+    end, inner = mos_generator.regions(kit, size.length)
+    gates = size.fingers + 2 * dummies
+    result = []
+    for index in range(gates):
+        sides = []
+        for region in (index, index + 1):
+            width, share = (end, 1) if region in (0, gates) else (inner, 2)
+            sides.append((size.width * width / share, (2 * width + 2 * size.width) / share))
+        result.append(sides)
+    return result
+
+
+def geometry(sides):
+    (drain_area, drain_perimeter), (source_area, source_perimeter) = sides
+    return {"ad": round(drain_area, 4), "as": round(source_area, 4),
+            "pd": round(drain_perimeter, 4), "ps": round(source_perimeter, 4)}
+
+
+def row_instances(kit, size, prefix, net_a, net_b, gate, body, dummy_gate=None):
+    """One transistor per finger with edge dummies, gates of the dummies on dummy_gate."""
+    dummies = mos_generator.dummy_count(kit, size.length)
+    nets = mos_generator.region_nets(size.fingers, dummies, net_a, net_b)
+    instances = []
+    for index, sides in enumerate(shares(kit, size, dummies)):
+        dummy = index < dummies or index >= dummies + size.fingers
+        instances.append({
+            "name": f"{prefix}_{'d' if dummy else 'f'}{index}",
+            "nodes": [nets[index], (dummy_gate or body) if dummy else gate, nets[index + 1], body],
+            "model": size.model,
+            "params": {"w": size.width, "l": size.length, **geometry(sides)},
+        })
+    return instances
+
+
+def plain_instances(kit, size, prefix, drain, gate, source, body):
+    """Parallel fingers with no edge dummies, for switches, drivers and loads."""
+    instances = []
+    for index, sides in enumerate(shares(kit, size, 0)):
+        instances.append({"name": f"{prefix}_f{index}", "nodes": [drain, gate, source, body],
+                          "model": size.model, "params": {"w": size.width, "l": size.length,
+                                                          **geometry(sides)}})
+    return instances
+
+
+#----------------------------------------------------------------------
+# Logic gates
+#----------------------------------------------------------------------
+
+def gate_circuit(kind, name, wn, ln, wp, lp):
+    """Netlist of one gate. Inverters may have unequal lengths."""
+    models = {"nmos": "sky130_fd_pr__nfet_01v8", "pmos": "sky130_fd_pr__pfet_01v8"}
+
+    def device(prefix, drain, gate, source, row):
+        width, length = (wn, ln) if row == "nmos" else (wp, lp)
+        body = "VSS" if row == "nmos" else "VDD"
+        return {"name": prefix, "nodes": [drain, gate, source, body], "model": models[row],
+                "params": {"w": width, "l": length}}
+
+    if kind in ("nand2", "nand3", "nor2") or (kind == "inv" and ln == lp):
+        if ln != lp:
+            raise ValueError(f"{name}: a {kind} gate has one length")
+        return gate_netlist(kind, name, wn, wp, ln)
+    if kind == "inv":
+        instances = [device("na", "VSS", "A", "Y", "nmos"), device("pa", "VDD", "A", "Y", "pmos")]
+        inputs = ["A"]
+    elif kind == "nand4":
+        inputs = ["A", "B", "C", "D"]
+        chain = ["VSS", "n1", "n2", "n3", "Y"]
+        instances = [device(f"n{gate.lower()}", chain[index], gate, chain[index + 1], "nmos")
+                     for index, gate in enumerate(inputs)]
+        instances += [device(f"p{gate.lower()}", "VDD", gate, "Y", "pmos") for gate in inputs]
+    elif kind == "aoi21":
+        # Y = not (A and B or C)
+        inputs = ["A", "B", "C"]
+        instances = [device("na", "Y", "A", "n1", "nmos"), device("nb", "n1", "B", "VSS", "nmos"),
+                     device("nc", "Y", "C", "VSS", "nmos"),
+                     device("pa", "VDD", "A", "p1", "pmos"), device("pb", "VDD", "B", "p1", "pmos"),
+                     device("pc", "p1", "C", "Y", "pmos")]
+    else:
+        raise ValueError(f"{name}: unknown gate kind {kind}")
+    return {"name": name, "ports": inputs + ["Y", "VDD", "VSS"], "instances": instances}
+
+
+def slow_circuit(name, drive_n, drive_p):
+    """Inverter with a long limiter stack from the line to a small switch a side.
+
+    The limiters' gates sit on the opposite rail and the switches sit at
+    the rails, so an input edge neither kicks the line with a long
+    device's channel charge nor shares the line with a discharged stack.
+    The kit's models stop at 20 um of length, so a longer limiter is a
+    stack of fingers."""
+    instances = []
+    for row, size, rail, on in (("n", drive_n, "VSS", "VDD"), ("p", drive_p, "VDD", "VSS")):
+        chain = ["Y"] + [f"{row}{index}" for index in range(size.fingers)]
+        for index in range(size.fingers):
+            following = chain[index + 1]
+            instances.append({"name": f"{row}l{index}", "nodes": [chain[index], on, following, rail],
+                              "model": size.model, "params": {"w": size.width, "l": size.length}})
+        instances.append({"name": f"{row}s", "nodes": [chain[-1], "A", rail, rail], "model": size.model,
+                          "params": {"w": SWITCH_WIDTH[row], "l": SWITCH_LENGTH}})
+    return {"name": name, "ports": ["A", "Y", "VDD", "VSS"], "instances": instances}
+
+
+#----------------------------------------------------------------------
+# Sequencer
+#----------------------------------------------------------------------
+
+def sequencer(description, name):
+    """Decoder and one handshake sequencer per channel.
+
+    Stage i of a channel is requested while the stage before it is fully
+    on and either the channel is selected or the stage after it is not
+    yet idle, so the stages close in order and open in reverse. A channel
+    is selected only while the first stage of every other channel is off,
+    which keeps break-before-make however slow the lines are."""
+    children = {}
+    instances = []
+
+    def place(instance, size, inputs, output):
+        child = f"{name}_{size}"
+        if child not in children:
+            if size in GATES:
+                children[child] = gate_circuit(*GATES[size][:1], child, *GATES[size][1:])
+            else:
+                drive_n = description.device(f"drive_{size}_n")
+                drive_p = description.device(f"drive_{size}_p")
+                children[child] = slow_circuit(child, drive_n, drive_p)
+        instances.append({"name": instance, "nodes": inputs + [output, "VDD", "VSS"], "model": child,
+                          "params": {}})
+
+    # decoder, channel k = 2 * S1 + S0
+    place("s0_inv", "inv", ["S0"], "s0b")
+    place("s1_inv", "inv", ["S1"], "s1b")
+    count = len(CHANNELS)
+    for index in range(count):
+        high = "S1" if index & 2 else "s1b"
+        low = "S0" if index & 1 else "s0b"
+        place(f"dec{index}_nand", "nand3", ["EN", high, low], f"dec{index}")
+        place(f"dec{index}_inv", "inv", [f"dec{index}"], f"sel{index}")
+
+    order = description.sequence
+    last = len(order) - 1
+    for index in range(count):
+        def signal(kind, stage):
+            return f"{kind}{stage}_{index}"
+
+        # select, held off until every other channel's first stage is off
+        others = [f"idle{order[0]}_{other}" for other in range(count) if other != index]
+        place(f"seq{index}_go", "nand4", [f"sel{index}"] + others, f"gob_{index}")
+
+        for position, stage in enumerate(order):
+            on, off, on_driver, off_driver, replica = STAGES[stage]
+            request = signal("request", stage)
+            if position == 0:
+                place(f"seq{index}_{stage}_request", "nand2",
+                      [f"gob_{index}", signal("idle", order[1])], request)
+            elif position == last:
+                place(f"seq{index}_{stage}_request", "nor2",
+                      [signal("pending", order[position - 1]), f"gob_{index}"], request)
+            else:
+                place(f"seq{index}_{stage}_request", "aoi21",
+                      [f"gob_{index}", signal("idle", order[position + 1]),
+                       signal("pending", order[position - 1])], request)
+            place(f"seq{index}_{stage}_inv", "inv", [request], signal("requestb", stage))
+
+            # both lines of a stage from one request, one inverter apart
+            place(f"seq{index}_{stage}_on", on_driver, [signal("requestb", stage)], net(on, index))
+            place(f"seq{index}_{stage}_off", off_driver, [request], net(off, index))
+
+            # A slow line is sensed on a replica of its driver into a
+            # heavier load, so the next stage starts only once the line
+            # itself has finished its swing.
+            sensed = net(on, index)
+            caps = [description.devices.get(f"replica_{replica}_{kind}") for kind in ("n", "p")] \
+                if replica else [None, None]
+            if any(caps):
+                sensed = net(f"R{on}", index)
+                place(f"seq{index}_{stage}_replica", on_driver, [signal("requestb", stage)], sensed)
+                for cap, rail in zip(caps, ("VSS", "VDD")):
+                    if cap is not None:
+                        instances += plain_instances(description.kit, cap, f"replica_{sensed.lower()}_{rail.lower()}",
+                                                     rail, sensed, rail, rail)
+
+            # pending is high until the stage is fully on, idle while it is fully off
+            if position < last:
+                place(f"seq{index}_{stage}_pending", "sense_hi", [sensed], signal("pending", stage))
+            place(f"seq{index}_{stage}_idle", "sense_lo", [sensed], signal("idle", stage))
+
+            # loads that set the body edges with their drivers
+            load = description.devices.get("load_body")
+            if on_driver == "body" and load is not None:
+                for line in (on, off):
+                    instances += plain_instances(description.kit, load, f"load_{net(line, index).lower()}",
+                                                 "VSS", net(line, index), "VSS", "VSS")
+
+    ports = ["S0", "S1", "EN"] + [net(line, index) for index in range(count) for line in LINES] + ["VDD", "VSS"]
+    return {"name": name, "ports": ports, "instances": instances, "children": list(children.values())}
+
+
+#----------------------------------------------------------------------
+# Netlist
+#----------------------------------------------------------------------
+
+def netlist(description):
+    kit = description.kit
+    instances = []
+    for index, group in enumerate(CHANNELS):
+        instances += channel.front_end(description, f"IN{index}", f"X{index}", tag=str(index))
+
+        # series gates in halves, edge dummies on the well
+        for device, net_a, net_b, gate, body in SERIES:
+            half = centroid.halve(description.device(device))
+            for part in (0, 1):
+                instances += row_instances(kit, half, f"{device}_{group}{part}", net(net_a, index),
+                                           net(net_b, index), net(gate, index), net(body, index))
+        for device, net_a, net_b, gate, body in SHUNTS:
+            instances += row_instances(kit, description.device(device), f"{device}_{group}",
+                                       net(net_a, index), net(net_b, index), net(gate, index), body)
+
+        # antiphase dummies with gate, diffusions and well on OUT at the row ends
+        for device, gate in DUMMIES:
+            if device not in description.devices:
+                continue
+            half = centroid.halve(description.device(device))
+            for part in (0, 1):
+                instances += row_instances(kit, half, f"{device}_{group}{part}", "OUT", "OUT",
+                                           net(gate, index), "OUT", dummy_gate="OUT")
+
+        # body switches, one to the rail and one pair to the channel a well
+        for well, _, node, kind in WELLS:
+            body = net(well, index)
+            if kind == "nmos":
+                rail = plain_instances(kit, description.device("body_rail_n"), f"rail_{well.lower()}_{group}",
+                                       body, net("BR", index), "VSS", "VSS")
+            else:
+                rail = plain_instances(kit, description.device("body_rail_p"), f"rail_{well.lower()}_{group}",
+                                       body, net("BRB", index), "VDD", "VDD")
+            instances += rail
+            # The node pair sits in the switched wells of its gate, so its
+            # body follows the node and it has no mid-supply dead zone.
+            gate_wells = {kind: f"{prefix}{well[-1]}" for prefix, kind in (("BN", "n"), ("BP", "p"))}
+            instances += plain_instances(kit, description.device("body_node_n"), f"node_{well.lower()}n_{group}",
+                                         body, net("BC", index), net(node, index), net(gate_wells["n"], index))
+            instances += plain_instances(kit, description.device("body_node_p"), f"node_{well.lower()}p_{group}",
+                                         body, net("BCB", index), net(node, index), net(gate_wells["p"], index))
+
+    child = sequencer(description, f"{description.name}_logic")
+    instances.append({"name": "logic", "nodes": list(child["ports"]), "model": child["name"], "params": {}})
+    return {"name": description.name, "ports": PORTS, "instances": instances, "children": [child]}
+
+
+# Drawn in a later step; build writes the schematic alone until then.
+layout = None

@@ -1,0 +1,286 @@
+#----------------------------------------------------------------------
+# test_amux4_switched.py: switched-body amux4 schematic
+#----------------------------------------------------------------------
+
+from collections import Counter
+from pathlib import Path
+
+import pytest
+import yaml
+
+from embrik.build import build
+from embrik.cells import amux4_switched
+from embrik.description import DescriptionError, load
+from embrik.layout import mos as mos_generator
+
+ROOT = Path(__file__).parent.parent
+GOOD = ROOT / "cells" / "sky130" / "amux4_switched.yaml"
+BODY_ORDER = ["shunt", "tg1", "tg2", "rails", "channel"]
+PLAIN_ORDER = ["shunt", "rails", "channel", "tg1", "tg2"]
+
+
+def variant(tmp_path, change):
+    data = yaml.safe_load(GOOD.read_text())
+    change(data)
+    path = tmp_path / "amux4_switched.yaml"
+    path.write_text(yaml.safe_dump(data))
+    return path
+
+
+def instances(netlist):
+    return netlist["instances"]
+
+
+#----------------------------------------------------------------------
+# Description
+#----------------------------------------------------------------------
+
+def test_builds_a_schematic_only(tmp_path):
+    folder = build(GOOD, tmp_path)
+    name = load(GOOD).name
+    text = (folder / f"{name}.spice").read_text()
+    assert f".subckt {name} IN0 IN1 IN2 IN3 OUT S0 S1 EN VDD VSS" in text
+    assert not (folder / f"{name}.gds").exists()
+    assert " m=" not in text
+
+
+def test_stale_layout_is_removed(tmp_path):
+    folder = tmp_path / "sky130" / load(GOOD).name
+    folder.mkdir(parents=True)
+    stale = folder / f"{load(GOOD).name}.gds"
+    stale.write_text("old")
+    build(GOOD, tmp_path)
+    assert not stale.exists()
+
+
+@pytest.mark.parametrize("change, key, reason", [
+    (lambda data: data.pop("sequence"), "sequence", "missing key"),
+    (lambda data: data.update(sequence=["shunt", "tg1", "tg2", "rails"]), "sequence", "channel missing"),
+    (lambda data: data.update(sequence=["shunt", "tg1", "tg2", "rails", "rails"]), "sequence", "exactly once"),
+    (lambda data: data.update(sequence=["shunt", "tg1", "tg3", "rails", "channel"]), "sequence[2]",
+     "not a stage"),
+    (lambda data: data["devices"]["body_node_n"].update(length=0.45), "devices.body_node_n.length",
+     "under the 0.5 um"),
+    (lambda data: data["devices"]["dummy_p"].update(fingers=5), "devices.dummy_p.fingers", "odd"),
+    (lambda data: data["devices"].pop("drive_body_p"), "devices.drive_body_p", "missing"),
+])
+def test_bad_descriptions_fail(tmp_path, change, key, reason):
+    with pytest.raises(DescriptionError) as error:
+        load(variant(tmp_path, change))
+    assert error.value.key == key
+    assert reason in error.value.reason
+
+
+def test_sequence_on_a_cell_without_stages_fails(tmp_path):
+    data = yaml.safe_load((ROOT / "cells" / "sky130" / "tswitch.yaml").read_text())
+    data["sequence"] = BODY_ORDER
+    path = tmp_path / "tswitch.yaml"
+    path.write_text(yaml.safe_dump(data))
+    with pytest.raises(DescriptionError) as error:
+        load(path)
+    assert error.value.key == "sequence"
+
+
+#----------------------------------------------------------------------
+# Netlist
+#----------------------------------------------------------------------
+
+def test_series_gates_sit_on_their_wells():
+    description = load(GOOD)
+    netlist = amux4_switched.netlist(description)
+    for device, net_a, net_b, gate, body in amux4_switched.SERIES:
+        size = description.device(device)
+        for index, group in enumerate(amux4_switched.CHANNELS):
+            fingers = [part for part in instances(netlist)
+                       if part["name"].startswith(f"{device}_{group}") and "_f" in part["name"]]
+            assert len(fingers) == size.fingers
+            assert {part["nodes"][3] for part in fingers} == {f"{body}_{index}"}
+            assert {part["nodes"][1] for part in fingers} == {f"{gate}_{index}"}
+
+
+def test_each_well_has_a_rail_and_a_node_switch():
+    netlist = amux4_switched.netlist(load(GOOD))
+    for index in range(4):
+        for well, _, node, kind in amux4_switched.WELLS:
+            body = f"{well}_{index}"
+            touching = [part for part in instances(netlist)
+                        if part["nodes"][0] == body and not part["name"].startswith(("tg", "dummy"))]
+            rail = "VSS" if kind == "nmos" else "VDD"
+            sources = Counter(part["nodes"][2] for part in touching)
+            assert sources == {rail: 1, f"{node}{index}": 2}
+
+
+def test_dummies_are_on_out_in_antiphase():
+    netlist = amux4_switched.netlist(load(GOOD))
+    dummies = [part for part in instances(netlist) if part["name"].startswith("dummy_")]
+    assert dummies
+    for part in dummies:
+        drain, gate, source, body = part["nodes"]
+        assert drain == source == body == "OUT"
+        if "_f" in part["name"]:
+            expected = "T2B_" if part["name"].startswith("dummy_n") else "T2_"
+            assert gate.startswith(expected)
+        else:
+            assert gate == "OUT"
+
+
+def test_dummies_may_be_left_out(tmp_path):
+    def change(data):
+        data["devices"].pop("dummy_n")
+        data["devices"].pop("dummy_p")
+    netlist = amux4_switched.netlist(load(variant(tmp_path, change)))
+    assert not [part for part in instances(netlist) if part["name"].startswith("dummy_")]
+
+
+def test_diffusion_shares_add_up_to_the_row():
+    # hand figure: two end regions and one inner region between each pair of gates
+    description = load(GOOD)
+    size = description.device("tg2_n")
+    dummies = mos_generator.dummy_count(description.kit, size.length)
+    end, inner = mos_generator.regions(description.kit, size.length)
+    gates = size.fingers + 2 * dummies
+    shares = amux4_switched.shares(description.kit, size, dummies)
+    total = sum(drain[0] + source[0] for drain, source in shares)
+    assert total == pytest.approx(size.width * (2 * end + (gates - 1) * inner))
+    assert shares[0][0][0] == pytest.approx(size.width * end)
+    assert shares[1][0][0] == pytest.approx(size.width * inner / 2)
+
+
+def test_slow_driver_limiters_are_in_series_with_static_gates():
+    description = load(GOOD)
+    size = description.device("drive_body_n")
+    circuit = amux4_switched.slow_circuit("slow", size, description.device("drive_body_p"))
+    switch = [part for part in circuit["instances"] if part["name"] == "ns"]
+    chain = [part for part in circuit["instances"] if part["name"].startswith("nl")]
+    assert len(chain) == size.fingers
+    assert chain[0]["nodes"][0] == "Y"
+    for first, second in zip(chain, chain[1:]):
+        assert first["nodes"][2] == second["nodes"][0]
+    assert len(switch) == 1
+    assert switch[0]["nodes"] == [chain[-1]["nodes"][2], "A", "VSS", "VSS"]
+    assert {part["nodes"][1] for part in chain} == {"VDD"}
+    assert {part["params"]["l"] for part in chain} == {size.length}
+
+
+#----------------------------------------------------------------------
+# Sequencer logic, switch level with unit delays
+#----------------------------------------------------------------------
+
+FUNCTIONS = {
+    "inv":   lambda a: not a[0],
+    "nand2": lambda a: not all(a),
+    "nand3": lambda a: not all(a),
+    "nand4": lambda a: not all(a),
+    "nor2":  lambda a: not any(a),
+    "aoi21": lambda a: not (a[0] and a[1] or a[2]),
+}
+
+
+def gate_kinds(name):
+    kinds = {f"{name}_{size}": values[0] for size, values in amux4_switched.GATES.items()}
+    for *_, on_driver, off_driver, _ in amux4_switched.STAGES.values():
+        kinds.setdefault(f"{name}_{on_driver}", "inv")
+        kinds.setdefault(f"{name}_{off_driver}", "inv")
+    return kinds
+
+
+class Logic:
+    """Unit-delay evaluation of the sequencer gates, every gate one step."""
+
+    def __init__(self, description):
+        circuit = amux4_switched.sequencer(description, "logic")
+        kinds = gate_kinds("logic")
+        self.gates = [(kinds[part["model"]], part["nodes"][:-3], part["nodes"][-3])
+                      for part in circuit["instances"] if part["model"] in kinds]
+        self.nets = {net: False for _, inputs, output in self.gates for net in inputs + [output]}
+        self.nets["VDD"] = True
+
+    def run(self, inputs, steps=400):
+        """Applies inputs, returns each line's changes as (step, line, level)."""
+        self.nets.update(inputs)
+        changes = []
+        for step in range(steps):
+            updates = {output: FUNCTIONS[kind]([self.nets[net] for net in nets])
+                       for kind, nets, output in self.gates}
+            moved = {net: level for net, level in updates.items() if self.nets[net] != level}
+            if not moved:
+                return changes
+            for net, level in moved.items():
+                if net in LINE_NETS:
+                    changes.append((step, net, level))
+            self.nets.update(moved)
+        raise AssertionError("the sequencer did not settle")
+
+
+LINE_NETS = {f"{line}_{index}" for index in range(4) for line in amux4_switched.LINES}
+
+
+def first_on(changes, channel, order):
+    """Steps at which each stage's on line goes high, in the given order."""
+    times = {}
+    for step, line, level in changes:
+        for stage in order:
+            on = amux4_switched.STAGES[stage][0]
+            if line == f"{on}_{channel}" and level and stage not in times:
+                times[stage] = step
+    return [times[stage] for stage in order]
+
+
+def last_off(changes, channel, order):
+    times = {}
+    for step, line, level in changes:
+        for stage in order:
+            on = amux4_switched.STAGES[stage][0]
+            if line == f"{on}_{channel}" and not level:
+                times[stage] = step
+    return [times[stage] for stage in order]
+
+
+def settled(logic, channel, closed):
+    for stage, (on, off, *_) in amux4_switched.STAGES.items():
+        assert logic.nets[f"{on}_{channel}"] == closed, (stage, channel)
+        assert logic.nets[f"{off}_{channel}"] != closed, (stage, channel)
+
+
+@pytest.mark.parametrize("order", [BODY_ORDER, PLAIN_ORDER])
+def test_stages_close_in_order_and_open_in_reverse(tmp_path, order):
+    logic = Logic(load(variant(tmp_path, lambda data: data.update(sequence=order))))
+    logic.run({"EN": False, "S0": False, "S1": False})
+    for channel in range(4):
+        settled(logic, channel, False)
+
+    closing = logic.run({"EN": True})
+    times = first_on(closing, 0, order)
+    assert times == sorted(times) and len(set(times)) == len(times)
+    settled(logic, 0, True)
+
+    opening = logic.run({"EN": False})
+    times = last_off(opening, 0, order)
+    assert times == sorted(times, reverse=True) and len(set(times)) == len(times)
+    settled(logic, 0, False)
+
+
+def test_address_change_breaks_before_make(tmp_path):
+    logic = Logic(load(GOOD))
+    logic.run({"EN": True, "S0": False, "S1": False})
+    settled(logic, 0, True)
+    changes = logic.run({"S0": True, "S1": True})
+    shunt_back = max(step for step, line, level in changes if line == "SHB_0" and not level)
+    first_move = min(step for step, line, level in changes if line.endswith("_3"))
+    assert first_move > shunt_back
+    settled(logic, 0, False)
+    settled(logic, 3, True)
+    for channel in (1, 2):
+        assert not [line for _, line, _ in changes if line.endswith(f"_{channel}")]
+
+
+def test_enable_dropped_mid_close_opens_again(tmp_path):
+    logic = Logic(load(GOOD))
+    logic.run({"EN": False, "S0": False, "S1": False})
+    logic.nets["EN"] = True
+    for _ in range(12):
+        logic.nets.update({output: FUNCTIONS[kind]([logic.nets[net] for net in nets])
+                           for kind, nets, output in logic.gates})
+    assert logic.nets["T1_0"] or logic.nets["SHB_0"]
+    logic.run({"EN": False})
+    settled(logic, 0, False)

@@ -1,6 +1,6 @@
 # embrik
 
-embrik draws the analog I/O corner of sensor chips on SKY130 and IHP SG13G2. Each cell is described once in YAML (cells/KIT/CELL.yaml), and the project's own klayout.db generators and netlist writer turn the description into a GDS and a SPICE netlist under build/. The first block is amux4, a 4:1 analog input multiplexer with T-switch channels, pad clamps and series resistors. The whole block, its channel and the channel's T-switch are drawn on SKY130 today.
+embrik draws the analog I/O corner of sensor chips on SKY130 and IHP SG13G2. Each cell is described once in YAML (cells/KIT/CELL.yaml), and the project's own klayout.db generators and netlist writer turn the description into a GDS and a SPICE netlist under build/. The first block is amux4, a 4:1 analog input multiplexer with T-switch channels, pad clamps and series resistors. The whole block, its channel and the channel's T-switch are drawn on SKY130 today. amux4_switched, the block with switched bodies that the sizing study chose, is a schematic only until it is drawn.
 
 ## 1 Quick start
 
@@ -40,7 +40,7 @@ The folders below hold the project.
 | signoff/ | one configuration per block, the locked limits copies and the pending list |
 | tests/ | pytest tests, with cases/ (written here), fixtures/ (from elsewhere) and faults/ (patches) |
 | doc/ | cell datasheets and the design review table |
-| studies/ | short decks behind the figures of the design review |
+| studies/ | short decks behind the figures of the design review, and the channel sizing study's candidates and configuration |
 
 ## 4 Status
 
@@ -48,7 +48,7 @@ The amux4, channel and tswitch cells pass DRC, LVS and extraction on SKY130, and
 
 ## 5 Cell descriptions
 
-A description names the builder (`cell`), the kit, the supply and every device size. The cell takes its name from the `name` key, or else from the file's stem, so two sizes of one builder can be built side by side. Every bad input stops the build with one line that names the file, the key and the reason, and nothing is written to build/.
+A description names the builder (`cell`), the kit, the supply and every device size. A builder with a sequencer also takes `sequence`, the closing order of its stages. The cell takes its name from the `name` key, or else from the file's stem, so two sizes of one builder can be built side by side. Every bad input stops the build with one line that names the file, the key and the reason, and nothing is written to build/.
 
 ```
 cell:   tswitch
@@ -91,3 +91,7 @@ Each row of the amux4 specification is measured by one ngspice deck in benches/,
 The kit's res_xhigh_po model has a body resistance that turns negative beyond about 7 V across it, so an operating point of the whole block can settle with a resistor node far outside the rails, most often when an open channel's input sits near VDD. The decks therefore check after every operating point that no series resistor carries more than 0.1 V. ron.sp, ac.sp and ronmm.sp keep the open channels' inputs at VDD/2 and reach each level by a DC sweep, and leak.sp and supply.sp, whose rows set every input to one level, accept a state only when two solvers that pass the check agree within 1 %. A deck that finds no such state stops with an error line, so the run gives no figure. Each deck's measurement is compared with hand figures on behavioural stand-ins in tests/test_*_bench.py.
 
 CI runs qinj.sp over the first 10 of its 24 slots (EN rising and falling at address 0, and the eight address changes with EN high) and ac.sp at 0, VDD/2 and VDD beside the Ron peak. The edges left out are the address changes with EN low and the EN edges at addresses 1 to 3. `make characterise` runs both over their full sweeps (all 24 slots, every tenth of VDD) on the extracted block, with results in build/characterise/.
+
+## 8 Channel sizing study
+
+The channel of amux4 is sized on schematics before it is drawn (doc/studies/channel_sizing.rst). Each candidate is a description in studies/channel_sizing/candidates/ of the amux4_switched builder, named amux4 so that the benches take it unchanged, and is built into its own folder. studies/channel_sizing/channel_sky130.toml holds the candidates as schematic-only cells with the locked corners and rows, and `make study-channel CANDIDATE=NAME` runs the benches on the candidate's schematic with `signoff sim --schematic`. The variables CORNERS, BENCHES, JOBS and TAG choose what is run and where the results go (build/studies/channel_sizing/runs/). The study's copy of qinj.sp reads the four body lines of each channel as well and has 8 us slots, SLOTS sets how many of its 24 edges are read, and FORM=sizing reads ron and ac on channel 0 alone. None of this runs in CI.
