@@ -98,6 +98,7 @@ BENCHES   ?= ron seq leak supply qinj ac ronmm
 SLOTS     ?= 10
 JOBS      ?= 2
 TAG       ?= all
+AT        ?=
 LINES     := $(foreach channel,0 1 2 3,$(foreach line,sh shb t1 t1b t2 t2b brb br bc bcb,$(line)_$(channel)))
 
 # Source stepping fails on the switched-body schematic only after
@@ -105,28 +106,42 @@ LINES     := $(foreach channel,0 1 2 3,$(foreach line,sh shb t1 t1b t2 t2b brb b
 # and ac on channel 0 alone, because the four channels of a schematic
 # are one netlist repeated.
 FORM      ?= full
-DECKS     := $(STUDY)/benches-$(FORM)-$(SLOTS)
+
+# SWEEP=down runs the DC sweeps of ron and ac from VDD to 0, because on
+# these schematics every solver can land on a false state at an input of
+# 0 when a sweep starts there.
+SWEEP     ?= up
+DECKS     := $(STUDY)/benches-$(FORM)-$(SLOTS)-$(SWEEP)
+FRESH     := $(DECKS).$(shell mktemp -u XXXXXXXX | tr -dc A-Za-z0-9)
 
 study-benches:
-	rm -rf $(DECKS) && mkdir -p $(DECKS)
-	cp benches/*.sp $(DECKS)/
-	sed -i 's/^set lines = ( sh_0 .* )$$/set lines = ( $(LINES) )/' $(DECKS)/qinj.sp
-	sed -i 's/^set slots = 10$$/set slots = $(SLOTS)/' $(DECKS)/qinj.sp
-	sed -i 's/^\.param slot = 1\.25u$$/.param slot = 8u/; s/^set slot = 1\.25e-6$$/set slot = 8e-6/' $(DECKS)/qinj.sp
-	grep -q '^set lines = ( sh_0 shb_0 t1_0 t1b_0 t2_0 t2b_0 brb_0 ' $(DECKS)/qinj.sp
-	grep -q '^set slots = $(SLOTS)$$' $(DECKS)/qinj.sp
-	grep -q '^\.param slot = 8u$$' $(DECKS)/qinj.sp
-	grep -q '^set slot = 8e-6$$' $(DECKS)/qinj.sp
-	sed -i 's/^    foreach solver 1 2 3 4$$/    foreach solver 3 1 2 4/' $(DECKS)/qinj.sp
-	grep -q '^    foreach solver 3 1 2 4$$' $(DECKS)/qinj.sp
+	rm -rf $(FRESH) && mkdir -p $(FRESH)
+	cp benches/*.sp $(FRESH)/
+	sed -i 's/^set lines = ( sh_0 .* )$$/set lines = ( $(LINES) )/' $(FRESH)/qinj.sp
+	sed -i 's/^set slots = 10$$/set slots = $(SLOTS)/' $(FRESH)/qinj.sp
+	sed -i 's/^\.param slot = 1\.25u$$/.param slot = 8u/; s/^set slot = 1\.25e-6$$/set slot = 8e-6/' $(FRESH)/qinj.sp
+	grep -q '^set lines = ( sh_0 shb_0 t1_0 t1b_0 t2_0 t2b_0 brb_0 ' $(FRESH)/qinj.sp
+	grep -q '^set slots = $(SLOTS)$$' $(FRESH)/qinj.sp
+	grep -q '^\.param slot = 8u$$' $(FRESH)/qinj.sp
+	grep -q '^set slot = 8e-6$$' $(FRESH)/qinj.sp
+	sed -i 's/^    foreach solver 1 2 3 4$$/    foreach solver 3 1 2 4/' $(FRESH)/qinj.sp
+	grep -q '^    foreach solver 3 1 2 4$$' $(FRESH)/qinj.sp
+	if [ "$(SWEEP)" = down ]; then \
+	    sed -i 's/^    dc Vlevel 0 1 0.01$$/    dc Vlevel 1 0 -0.01/' $(FRESH)/ron.sp $(FRESH)/ac.sp; \
+	    grep -q '^    dc Vlevel 1 0 -0.01$$' $(FRESH)/ron.sp && grep -q '^    dc Vlevel 1 0 -0.01$$' $(FRESH)/ac.sp; \
+	else [ "$(SWEEP)" = up ]; fi
 	if [ "$(FORM)" = sizing ]; then \
-	    sed -i 's/^foreach channel 0 1 2 3$$/foreach channel 0/' $(DECKS)/ron.sp $(DECKS)/ac.sp; \
-	    grep -q '^foreach channel 0$$' $(DECKS)/ron.sp && grep -q '^foreach channel 0$$' $(DECKS)/ac.sp; \
+	    sed -i 's/^foreach channel 0 1 2 3$$/foreach channel 0/' $(FRESH)/ron.sp $(FRESH)/ac.sp; \
+	    grep -q '^foreach channel 0$$' $(FRESH)/ron.sp && grep -q '^foreach channel 0$$' $(FRESH)/ac.sp; \
 	else [ "$(FORM)" = full ]; fi
+	# runs of other candidates may be reading the decks, so an unchanged
+	# folder is left in place
+	if diff -rq $(FRESH) $(DECKS) > /dev/null 2>&1; then rm -rf $(FRESH); \
+	else rm -rf $(DECKS) && mv $(FRESH) $(DECKS); fi
 
 study-channel: setup study-benches
 	$(PY) -m embrik build --out $(STUDY)/$(CANDIDATE) studies/channel_sizing/candidates/$(CANDIDATE).yaml
-	signoff sim studies/channel_sizing/channel_sky130.toml $(BENCHES) --schematic --corner $(CORNERS) -j $(JOBS) \
+	signoff sim studies/channel_sizing/channel_sky130.toml $(BENCHES) --schematic --corner $(CORNERS) -j $(JOBS) $(if $(AT),--at $(AT)) \
 	    -D candidate=$(CANDIDATE) -D decks=$(DECKS) --out $(STUDY)/runs/$(CANDIDATE)-$(TAG)
 
 clean:

@@ -10,12 +10,14 @@ This document holds every fault found in the amux4 plan (the embrik
 architecture) and what became of it. The plan's review before design work
 found eleven faults, DR1 to DR11 of the design review of the plan, and the
 plan was fixed as stated there. A second review of the plan raised three
-more cases, two of which were run as short schematic decks on SKY130. Two
-later reviews found DR12 to DR16 in the revised plan and DR17 to DR21 in
-the SG13G2 guard with tracking off-gates. The project stands at step 5
+more cases, two of which were run as short schematic decks on SKY130.
+Three later reviews found DR12 to DR16 in the revised plan, DR17 to DR21
+in the SG13G2 guard with tracking off-gates, and DR22 to DR26 in the
+SKY130 switched-body sequencer of step 6. The project stands at step 6
 of the architecture, section 8. The tswitch, channel and amux4 cells are
 drawn and pass DRC, LVS and extraction in the sign-off runs, with the size
-cases of step 4, and every bench of step 5 runs on the extracted amux4.
+cases of step 4, every bench of step 5 runs on the extracted amux4, and
+the switched-body channel of step 6 is a schematic.
 Most rows therefore name the later step that will cover them.
 
 1 Findings of the plan's review
@@ -544,3 +546,93 @@ stability over mismatch and on the real guard line, a real reference and
 its start-up, sequencer timing against the charge window at ss_cold,
 latch-up of the isolated wells under pad overdrive, area, or the SKY130
 channel.
+
+5 Review of the SKY130 switched-body sequencer
+==============================================
+
+Step 6 drives the series gates' bodies from a sequencer of its own
+(channel sizing study, section 2). Each channel has five stages (shunt,
+TG1, TG2, rails, channel), each requested only while the stage before it
+is fully on and the stage after it is not idle, and a channel is
+selected only while every other channel's first stage is idle. This
+handshake replaces the fixed delay chains of attempt 1, so the review of
+the plan was repeated on it. The review read the request, the plan and a
+one-page description of the change, ran short decks of its own at tt,
+ss_cold and ff_hot, and found no deadlock, oscillation or false start.
+It gives the five findings below, with the fixes taken into the
+candidates.
+
+The findings and what covers them are listed in Table 8.
+
+.. list-table:: Table 8. Findings DR22 to DR26
+   :header-rows: 1
+   :widths: 6 34 9 29 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - DR22
+     - "Idle" from a skewed inverter on the TG2 line switches at
+       0.57 V at tt, 0.567 V at ff_hot and 0.556 V at ss_cold, because
+       its threshold follows the NMOS threshold. At ff_hot with the line
+       at 0.567 V, OUT at 1.98 V and M at 0, TG2 (98/147 um, L 0.25)
+       still carries 100 uA, so TG1 can open and the shunt close while
+       TG2 conducts. The same sense is all that keeps break-before-make.
+     - serious
+     - Every slow stage is sensed on a replica of its own driver into
+       about 1.5 times the line's load, so the line has finished its
+       swing when the replica crosses either threshold. A static
+       inverter cannot reach a threshold of 10 % of VDD.
+     - The qinj runs of the study on a3_drivers (channel sizing study,
+       section 6), which read the window until every line has settled.
+       A sequencer row for the body lines (each line at its rail before
+       the next stage moves) comes with the seq bench of step 7.
+   * - DR23
+     - Body node switches of W 0.84, L 4 um with rail bodies have the
+       dead zone of the gates they serve. At ss_cold the pair reads
+       17 kohm at 0 V, 0.46 Mohm at 0.8 V and 55 Mohm at 1.0 V, so a
+       0.2 pF well is 115 mV short of X after 1 us and 10 mV short after
+       31 us, and TG2 reads 2.75 kohm in that time against 1.50 kohm
+       with its wells settled. The DC benches solve with settled wells
+       and cannot see it.
+     - serious
+     - The node pair of each gate sits in that gate's two switched
+       wells, so its body follows the node.
+     - The study's wells.sp on candidate a3_drivers at ss_cold with the
+       inputs at VDD/2 (run a3_drivers-wells): the largest well offset
+       is 590.9 mV 2 us after EN rises, 110.5 mV at 3 us and 0.34 mV at
+       4 us, so the channel reaches its DC Ron about 4 us after a select
+       edge. No bench reads Ron while the wells settle, so a transient
+       Ron row stays open until step 7 (channel sizing study, section 6).
+   * - DR24
+     - The rail and node switches of a well overlap by the sense
+       thresholds. With 0.7 us ramps a crowbar current of 57 to 234 nA
+       flows from the rail to X, which moves X by up to 0.18 mV at
+       ff_cold with the input at 0, 1.8 fC into 10 pF.
+     - minor
+     - The replica senses of DR22 start the next body stage only after
+       the line has finished its swing.
+     - The qinj runs of the study on a3_drivers.
+   * - DR25
+     - "The antiphase TG2 line" in the singular leaves open which line
+       each dummy takes. A PMOS dummy on the PMOS line adds charge
+       instead of cancelling it.
+     - minor
+     - The NMOS dummy takes T2B and the PMOS dummy takes T2.
+     - tests/test_amux4_switched.py, test_dummies_are_on_out_in_antiphase.
+   * - DR26
+     - mult= on the kit's fet subcircuits was ignored in a deck of the
+       review: 14 gave the current of 1.
+     - minor
+     - The netlist writer refuses m= on every instance and writes one
+       instance a finger.
+     - tests/test_netlist.py, the m= refusal case.
+
+The review did not cover the line drivers' rise and fall over corners,
+the well junctions to deep n-well and substrate, or layout. The study
+found the first to set the charge (channel sizing study, section 7).
+The review estimated the junctions' leakage as 10 fA per 1000 um2 of
+p-well at 27 C and 163 pA per 1000 um2 of deep n-well at 85 C at ff,
+and the candidates' netlists hold no well junctions.

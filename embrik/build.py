@@ -19,10 +19,7 @@ REFUSALS = (LayoutError, RoutingError)
 def build(path, out_root="build"):
     """Builds the netlist and GDS of one description, writing only when both succeed."""
     description = description_module.load(path)
-    if description.cell not in BUILDERS:
-        raise DescriptionError(path, "cell", f"no builder for cell '{description.cell}' "
-                               f"(known: {', '.join(sorted(BUILDERS))})")
-    builder = BUILDERS[description.cell]
+    builder = builder_of(description)
 
     # A generator that refuses a size the description accepted is a fault
     # of the generators, but it is still reported against the description.
@@ -48,6 +45,13 @@ def build(path, out_root="build"):
 def drawn(builder):
     """False for a builder that writes a schematic only, until its cell is drawn."""
     return builder.layout is not None
+
+
+def builder_of(description):
+    if description.cell not in BUILDERS:
+        raise DescriptionError(description.path, "cell", f"no builder for cell '{description.cell}' "
+                               f"(known: {', '.join(sorted(BUILDERS))})")
+    return BUILDERS[description.cell]
 
 
 def folder_of(description, out_root="build"):
@@ -78,7 +82,7 @@ def plot_main(paths):
     for path in paths:
         try:
             description = description_module.load(path)
-            if not drawn(BUILDERS[description.cell]):
+            if not drawn(builder_of(description)):
                 print(f"{path}: schematic only, no layout to plot", file=sys.stderr)
                 continue
             print(f"plotted {plot_description(description)}")
@@ -94,7 +98,7 @@ def folder_main(paths, drawn_only=False):
     for path in paths:
         try:
             description = description_module.load(path)
-            if drawn_only and not drawn(BUILDERS[description.cell]):
+            if drawn_only and not drawn(builder_of(description)):
                 print(f"{path}: schematic only, no layout to check", file=sys.stderr)
                 continue
             print(folder_of(description))

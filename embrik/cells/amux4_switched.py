@@ -2,14 +2,12 @@
 # amux4_switched.py: amux4 with switched bodies, schematic
 #----------------------------------------------------------------------
 
-from embrik.cells import channel, logic, tswitch
+from embrik.cells import channel
+from embrik.cells.amux4 import CHANNELS, PORTS, net
 from embrik.description import Role
 from embrik.layout import centroid
 from embrik.layout import mos as mos_generator
 from embrik.layout.gates import gate_netlist
-
-PORTS    = ["IN0", "IN1", "IN2", "IN3", "OUT", "S0", "S1", "EN", "VDD", "VSS"]
-CHANNELS = ["A", "B", "C", "D"]
 
 # Sequencer stages by name: line that is high while the stage is on,
 # its antiphase line, the drivers of the two, and the replica that a
@@ -94,14 +92,6 @@ GATES = {
 # switches of the slow line drivers
 SWITCH_WIDTH  = {"n": 0.84, "p": 0.84}
 SWITCH_LENGTH = 0.50
-
-
-def net(prefix, index):
-    if prefix in ("OUT", "VDD", "VSS"):
-        return prefix
-    if prefix in ("X", "M"):
-        return f"{prefix}{index}"
-    return f"{prefix}_{index}"
 
 
 #----------------------------------------------------------------------

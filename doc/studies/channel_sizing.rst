@@ -1,0 +1,487 @@
+.. ---------------------------------------------------------------------
+.. channel_sizing.rst: SKY130 channel sizing study on schematics
+.. ---------------------------------------------------------------------
+
+=========================================
+Channel sizing study, SKY130, schematics
+=========================================
+
+1 Design
+========
+
+Attempts 2 and 3 of the sizing study switch the bodies of both series
+gates of every channel. The candidates are netlists of the amux4_switched
+builder (embrik/cells/amux4_switched.py), written from descriptions in
+studies/channel_sizing/candidates/. Each description is named amux4, so
+the project's benches run on it unchanged, and each is built into a folder
+of its own. The candidates have no layout. Every element of a candidate is
+a kit device (nfet_01v8, pfet_01v8, res_xhigh_po and the two clamp
+diodes), and the only ideal elements are the benches' own sources, loads
+and precharge switch.
+
+A channel is the pad, the clamps, the series resistor to X, TG1 from X to
+M, the shunt from M to VSS and TG2 from M to OUT. The NMOS of each gate
+sits in a p-well of its own (over deep n-well when drawn) and the PMOS in
+an n-well of its own, so one channel has four switched wells. The body
+nets are listed below.
+
+==========  ======================  ==========  ===================
+Body net    Well                    Rail        Channel node
+==========  ======================  ==========  ===================
+BN1_k       p-well of TG1's NMOS    VSS         X_k
+BP1_k       n-well of TG1's PMOS    VDD         X_k
+BN2_k       p-well of TG2's NMOS    VSS         M_k
+BP2_k       n-well of TG2's PMOS    VDD         M_k
+==========  ======================  ==========  ===================
+
+Each well has one rail switch (an NMOS to VSS for a p-well, a PMOS to
+VDD for an n-well, gates on BR_k and BRB_k) and one CMOS node switch to
+its channel node (gates on BC_k and BCB_k). The node pair of a gate sits
+in that gate's two wells, so its body follows the node and it has no
+dead zone at mid-supply. Every logic and body-switch device is at L of
+0.5 um or more. Antiphase dummies on OUT, where a candidate has them,
+have their gate on the opposite TG2 line (the NMOS dummy on T2B, the
+PMOS dummy on T2) and their diffusions and well on OUT. The edge dummies
+of every series device have their gate on the device's well.
+
+2 Sequencer
+===========
+
+Each channel has five stages, each with a line that is high while the
+stage is on and its antiphase line. The stages and their drivers are
+listed below.
+
+=========  ===========  =================================  =========================
+Stage      Lines        On means                           Driver
+=========  ===========  =================================  =========================
+shunt      SHB, SH      shunt off                          inverter at L = 0.5 um
+tg1        T1, T1B      TG1 on                             inverter at L = 0.5 um
+tg2        T2, T2B      TG2 on                             limiter stack and switch
+rails      BRB, BR      rail switches off                  limiter stack and switch
+channel    BC, BCB      node switches on                   limiter stack and switch
+=========  ===========  =================================  =========================
+
+The description's ``sequence`` key gives the closing order. The body
+order of the architecture, section 1.1, is shunt, tg1, tg2, rails,
+channel, so the wells move only while the channel conducts. The plain
+order, shunt, rails, channel, tg1, tg2, moves them while it is open.
+
+A stage is requested while the stage before it is fully on and either
+the channel is selected or the stage after it is not yet idle. The
+stages therefore close in order and open in reverse, and a reversal
+part way continues from the stage where it stands. A channel is selected
+only while the first stage of every other channel is idle, so
+break-before-make holds however slow the lines are. "Fully on" is the
+output of an inverter with its threshold near 55 % of VDD and "idle" one
+near 30 %. A slow stage is sensed on a replica of its driver into about
+1.5 times its line's load (nfet and pfet gate capacitors), so the next
+stage starts only after the line itself has finished its swing.
+
+A slow driver is a long limiter stack from the line to a small switch at
+each rail, with the limiters' gates on the opposite rail. An input edge
+then moves only the small switches. An inverter made of the long devices
+themselves kicked T2 by -0.56 V at tt with its own channel charge when
+its input switched, and a switch on the line side shared the line with a
+discharged stack. Both were seen in transients of the candidate outside
+the benches, and neither is in the committed writer.
+
+3 Method
+========
+
+Every figure comes from ``make study-channel``, which builds the
+candidate and runs ``signoff sim studies/channel_sizing/channel_sky130.toml
+BENCHES --schematic`` on it. The configuration includes the locked
+corners and rows of amux4 and runs the project's benches of step 5. The
+study's copies of the benches differ from benches/ in these points only.
+
+- qinj.sp reads the four body lines of every channel as well as the six
+  gate lines (40 lines in all) when it closes each window, and its slots
+  are 8 us long, because a channel takes microseconds to open and close.
+- qinj.sp reads the first 2 of its 24 edges (SLOTS=2): EN rising at
+  address 0, which closes channel 0, and the change from address 0 to 1,
+  which opens channel 0 and then closes channel 1. The other edges are
+  not read in this study.
+- qinj.sp tries gmin stepping first, because source stepping fails on
+  these netlists only after several minutes. A state is still taken only
+  when no series resistor carries more than 0.1 V.
+- ron.sp and ac.sp read channel 0 alone (FORM=sizing), because the four
+  channels of a schematic are one netlist repeated.
+- Where a run name ends in _down, ron.sp and ac.sp sweep the input from
+  VDD down to 0 (SWEEP=down), for the reason of section 8.
+- Runs started after the first ones allow each bench two hours
+  (``minutes = 120``) in place of signoff's 30 minutes.
+
+Three decks of the study's own, in studies/channel_sizing/benches/, read
+what the benches do not. split.sp gives the share of the series
+resistor, TG1 and TG2 in Ron at the level where Ron peaks, wells.sp the
+settling of channel 0's wells after EN rises, and edges.sp the edge
+times of channel 0's TG2 lines. Each is compared with hand figures on
+behavioural stand-ins in tests/test_split_bench.py,
+tests/test_wells_bench.py and tests/test_edges_bench.py.
+
+ronmm and seq were not run. The candidates' schematics have no
+mismatch between channels that ronmm could read at the sizing corners,
+and seq reads the edge order of the sequencer of attempt 1, whose body
+lines the project's rows do not name yet (step 7).
+
+4 Reproduction of the feasibility figures
+==========================================
+
+The schematic feasibility study of the SKY130 channel was run again with
+its own script, unchanged, on this machine. Its table reads as below,
+with the leakage deck at gmin 1e-15 S.
+
+.. code-block:: text
+
+   corner     ron_ohm  leak_hi_pa  leak_lo_pa   q_close    q_open q_worst   supply_na
+   tt             416        37.7         5.7      25.9      25.7 close@1        0.61
+   ss_cold       1962        22.1         1.2      31.6      49.9 open@1         0.19
+   ss_hot         586        22.1         1.2      40.3      26.0 close@1        0.29
+   ff_hot         365        64.6        24.9      25.6      46.5 open@0         7.53
+   ff_cold        386        64.6        24.9      22.8      31.0 open@1         1.53
+   sf             426        91.5         5.7      21.6      29.5 open@1         0.60
+   fs             408        16.7         5.7      31.0      22.9 close@1        0.64
+
+Ron, leakage and charge are those of the feasibility study's sections 4
+and 5 to the digit. Its supply column is lower than its section 4,
+because the leakage deck now solves its supply state at gmin 1e-15 S as
+well, so that column no longer holds gmin current.
+
+The project's benches read these sizes differently for the reasons
+below, all of which the feasibility decks leave out.
+
+- The series resistor is the kit's res_xhigh_po at the corner's resistor
+  setting (res high at ss), where the decks use an ideal 315 ohm times
+  1.37.
+- The lines come from real drivers in the sequencer of section 2, where
+  the decks use ideal linear ramps. Real long-length drivers do not rise
+  and fall alike over corners, which section 6 shows to set the charge.
+- Charge is read over two edges of the qinj walk, with OUT precharged
+  before the first, and its window runs until 1 us after the last of 40
+  lines crosses VDD/2.
+- The TG2 PMOS has 22 fingers (154 um) against 21, and every finger
+  carries the drain and source area of the drawn row.
+- leak.sp reads all four channels with the clamps, and supply.sp reads
+  24 states with the whole sequencer.
+
+On the feasibility sizes (candidate a3_feasibility) ron.sp reads
+1864.5 ohm at ss_cold against the decks' 1962 ohm, and qinj.sp reads
+119.9 fC on EN rising and 109.0 fC on the address change at tt with the
+inputs at 0, against 25.9 fC. The qinj figure came from the first form
+of the writer's TG2 driver, an inverter of long devices, whose own
+channel charge pulled T2 to -0.29 V when its input switched, in a
+transient of the same slot outside the benches (section 2). That run
+was stopped before the inputs at VDD, and the writer was changed.
+
+5 Attempt 2, bodies moved in the plain order
+============================================
+
+Attempt 2 is point 1 of the feasibility study: TG1 at 420 um per device
+(60 fingers of 7 um, L = 0.15 um), TG2 at 154 um per device (22 fingers
+of 7 um, L = 0.25 um), no dummies on OUT, body switches of W 2, L 0.5 um
+and fast lines (drivers with 0.5 um limiters). The bodies move in the
+plain order, while the channel is open (candidate a2_plain). Its figures
+are listed below.
+
+The table below comes from ``make study-channel CANDIDATE=a2_plain
+BENCHES="ron leak qinj" FORM=sizing SLOTS=2 TAG=corners`` (run
+a2_plain-corners), with ron at ss_hot, ff_hot and ff_cold from the same
+command with SWEEP=down (run a2_plain-ron_down), because those three
+sweeps up from 0 had spent over half an hour repairing sweep points and
+were stopped. In the rerun ss_hot went past the 30 minutes that signoff
+then allowed a bench, ff_cold was stopped when this record was closed
+(both "stopped"), and at ff_hot no two solvers agreed on a state with
+every resistor in range ("none"). Leakage is at 27 C, with
+OUT high and then OUT low.
+
+=========  ==========  =================  =================  ============
+Corner     Ron (ohm)   Leak, OUT high     Leak, OUT low      Charge (fC)
+                       (pA)               (pA)
+=========  ==========  =================  =================  ============
+tt         415.1       59.3               10.3               382.6
+ss_cold    1712.0      34.8               2.2                389.5
+ss_hot     stopped     34.8               2.2                333.1
+ff_hot     none        101.4              44.3               322.1
+ff_cold    stopped     101.4              44.3               437.5
+sf         424.6       143.9              10.3               347.3
+fs         407.6       25.8               10.3               371.8
+=========  ==========  =================  =================  ============
+
+Supply was not measured on attempt 2. Its run at ff_hot went past the
+30 minutes that signoff allows a bench by default while eleven other
+runs shared the machine, and the rerun with ``minutes = 120`` was
+stopped to keep memory for attempt 3. Isolation and bandwidth were not
+run.
+
+Charge is the row that attempt 2 misses, by a factor of 6 to 9 at every
+corner. The worst edge is the address change with the inputs at VDD,
+where channel 0's TG2 PMOS opens first and its n-well then moves from the
+channel to VDD under a floating OUT. With the inputs at 0 the same edge
+reads 143.6 to 252.3 fC, and closing from EN low reads 71.4 to
+147.7 fC. Attempt 3 was chosen from these figures: the wells must move
+only while the channel conducts, and TG2's own charge must be slowed and
+cancelled.
+
+6 Attempt 3, body order, slow lines and dummies
+================================================
+
+Attempt 3 (candidate a3_drivers) keeps the feasibility study's sizes:
+TG1 at 1400 um per device, TG2 at 98 um NMOS and 154 um PMOS (L = 0.25
+um), six and six dummy fingers of 7.35 um on OUT, body switches of W
+0.84, L 4 um, and the body order. Its line drivers are listed below,
+each limiter stack with the switch of W 0.84, L 0.5 um at the rail.
+
+==========  ===================  ===================  =========================
+Line        NMOS limiter         PMOS limiter         Load
+==========  ===================  ===================  =========================
+T2, T2B     2 x W 0.84, L 20     W 0.84, L 5          the gates of TG2 and the dummies
+body lines  2 x W 0.84, L 20     W 0.84, L 9          3 nfet capacitors W 5, L 5
+replicas    as the line's        as the line's        nfet and pfet capacitors
+==========  ===================  ===================  =========================
+
+The TG2 limiters were chosen so that T2 and T2B swing in equal times at
+tt, and edges.sp reads 147.5 and 149.9 ns for them on the candidate at
+tt (section 7). The figures of attempt 3 are listed below.
+
+The table below comes from ``make study-channel CANDIDATE=a3_drivers
+BENCHES="ron leak supply qinj" FORM=sizing SLOTS=2 TAG=corners`` (run
+a3_drivers-corners), with charge at tt from a rerun of qinj alone (run
+a3_drivers-qinj_tt), which was stopped after the inputs at 0 ("(0)"),
+when this record was closed. At ff_cold the charge run went past the 30
+minutes that signoff then allowed a bench. "None" marks a run in which no two solvers agreed
+on a state with every resistor in range, and "stopped" a run that ended
+before a figure, by the machine's memory limit or to free the machine
+for the runs above. Leakage is at 27 C.
+
+=========  ==========  =================  =================  ============  =============
+Corner     Ron (ohm)   Leak, OUT high     Leak, OUT low      Charge (fC)   Supply (nA)
+                       (pA)               (pA)
+=========  ==========  =================  =================  ============  =============
+tt         411.2       36.0               10.3               39.9 (0)      5.5
+ss_cold    none        22.7               none               138.9         4.1
+ss_hot     none        22.7               none               143.4         none
+ff_hot     stopped     62.1               44.6               124.1         11.4
+ff_cold    none        62.1               44.6               stopped       stopped
+sf         421.2       89.9               10.3               132.7         stopped
+fs         403.5       15.1               10.3               131.7         stopped
+=========  ==========  =================  =================  ============  =============
+
+The study's split.sp reads 1810.5 ohm at ss_cold (run a3_drivers-wells,
+``BENCHES="wells split" CORNERS=ss_cold``), and wells.sp in the same run
+gives the largest offset of channel 0's wells from their nodes after EN
+rises with the inputs at VDD/2: 825.9 mV at 1 us, 590.9 mV at 2 us,
+110.5 mV at 3 us, 0.34 mV at 4 us and 0.003 mV at 6 us. The channel
+reaches its DC Ron about 4 us after a select edge at ss_cold.
+
+The rows land as follows on the schematic.
+
+- Ron. ron.sp reads 403 to 421 ohm at tt, sf and fs and gives no value
+  at ss_cold, ss_hot and ff_cold, because at an input of 0 every solver
+  finds a state with X0 at -1.27 V and M0 at -1.22 V (section 8). The
+  study's split.sp sweeps the same closed channel in 51 steps and reads
+  1810.5 ohm at ss_cold, at an input of 0.62 VDD, of which TG2 takes
+  1416.0 ohm, the series resistor 358.3 ohm and TG1 36.1 ohm. TG2 sets
+  the floor, and the margin at ss_cold is 9.5 %, against the 20 % aimed
+  for.
+- Leakage is set by TG2's NMOS with OUT high, 89.9 pA at sf. The dummies
+  add none, because their wells and diffusions sit on OUT.
+- Supply reads 11.4 nA at ff_hot. No slow driver draws static current,
+  so the sequencer and the well switches take little of the 1000 nA.
+- Charge misses at the five corners read in full, 124.1 to 143.4 fC,
+  and tt, read only with the inputs at 0, gives 39.9 fC there. The worst
+  edges have the inputs at VDD, both on closing from EN low (112.9 to
+  124.1 fC) and on the address change (106.9 to 143.4 fC). With the
+  inputs at 0 the same edges read 17.5 to 65.4 fC.
+- Isolation and bandwidth were not measured on attempt 3. The ac run at
+  ss_cold was stopped by the machine's memory limit (each run of these
+  netlists holds about 2.4 GB). By hand, 1810 ohm into 10 pF gives a
+  -3 dB frequency of 8.8 MHz.
+
+7 What sets the charge
+======================
+
+The feasibility decks read 25.6 to 49.9 fC with ideal linear ramps on
+the same sizes, and attempt 3 reads 124.1 to 143.4 fC with real
+drivers. The difference lies in the ramps. Antiphase dummies cancel
+TG2's charge only while T2 and T2B move at the same rate. Before TG2
+conducts, OUT floats, and each line couples into it through TG2's
+overlap and through the dummy on that line, whose gate capacitance is
+close to Cox when it is inverted or accumulated. If one line runs ahead,
+the charge of the difference is left on OUT.
+
+The edge times of channel 0's TG2 lines on the candidate itself are
+listed below (edges.sp).
+
+=========  ===============  ================  ===============  ================
+Corner     Closing, T2      Closing, T2B      Opening, T2      Opening, T2B
+           rise (ns)        fall (ns)         fall (ns)        rise (ns)
+=========  ===============  ================  ===============  ================
+tt         147.5            149.9             135.1            157.6
+ss_cold    219.6            135.0             116.3            238.8
+ff_hot     97.8             198.7             151.2            127.1
+=========  ===============  ================  ===============  ================
+
+The table comes from ``make study-channel CANDIDATE=a3_drivers
+BENCHES=edges CORNERS=tt,ss_cold,ff_hot`` (run a3_drivers-edges), 10 to
+90 % of each swing with every input at VDD/2.
+
+The PMOS limiter of a long-length driver slows more than the NMOS one
+at ss, -40 C, and less at ff, 85 C, so a pair that is matched at tt is
+mismatched at both ends, by a factor of about 1.6 at ss_cold and 2 at
+ff_hot in opposite senses. At ss_cold T2 rises at about 0.6 times the
+rate at which T2B falls. By the time the PMOS of TG2 turns on with the inputs
+at VDD (T2B about one PMOS threshold below VDD, some 45 % into its fall), T2 has
+risen by about 27 % instead of 45 %, and the mismatch of about 0.3 V
+across some 120 fF of dummy and overlap capacitance is about 36 fC on
+its own. The rest is the drain of that charge through a TG2 that has
+only just begun to conduct.
+
+The drivers must therefore give equal rates on both lines at every
+corner. A current-starved driver whose NMOS and PMOS limiters mirror one
+reference current gives equal currents over process and temperature,
+and its ratios can follow the two lines' loads. It costs a reference of
+some tens of nA at ff_hot, inside the 750 nA of margin of the supply
+budget. It was not built in this step.
+
+8 Ron at an input of 0
+======================
+
+ron.sp and the ac sweep give no value on attempt 3 at ss_cold, ss_hot
+and ff_cold. At an input of 0, with OUT held 10 mV below it, every one
+of the bench's seven solvers lands on a state with X0 at -1.27 V and M0
+at -1.22 V, in which 4 mA flows from IN0 and from OUT into channel 0
+and out through the shunt and rail switches, whose sources then sit
+below VSS. The same state is reached by continuation when the sweep
+runs from VDD down to 0 (SWEEP=down, run a3_drivers-ron_down_ss_cold),
+so the deck stops with its error line and the row has no figure.
+split.sp, whose supplies and select lines are plain sources, reads a
+state within 10 mV of the input at every level of its sweep on the same
+netlist and corner. Why the two decks differ was not found in this step,
+so the ron row of attempt 3 at ss_cold rests on split.sp, and the case
+is listed (embrik:miss:ron_input_zero).
+
+Leak and supply runs met the same kind of state at ss_cold and ss_hot
+(no two solvers agreed), and those figures are missing from the tables.
+
+9 Cross-check of a charge figure
+================================
+
+One charge figure of attempt 2 was compared with a hand calculation of
+TG2's channel and overlap charge. The edge is the address change from
+channel 0 to channel 1 at tt with the inputs at 0 (charge_s0_rise_from0
+_en1_level0_fc). In the plain order TG2 opens first, through a fast line,
+and at an input of 0 only its NMOS conducts, with its gate at VDD and
+its source, drain and well at 0.
+
+- Analytic. Cox is 8.33 fF/um2 (tox 4.148 nm). The channel charge is
+  Cox W L (VDD - Vth) = 8.33 x 154 x 0.25 x (1.8 - 0.673) = 361 fC, half
+  of which goes to OUT on a fast edge (181 fC), and the overlap of
+  0.246 fF/um couples 154 x 0.246 x 1.8 = 68 fC. Both are negative on
+  OUT, 249 fC in all. This is an upper bound, because it uses the drawn
+  length and the overlap at full bias.
+- Model charges. ngspice's drain charge of one 7 um finger at L 0.25 um,
+  with source and drain at 0, is -7.807 fC with the gate at 1.8 V and
+  -0.012 fC with it at 0, so 22 fingers release 171.5 fC at the drain,
+  including the overlap. The PMOS drain charge is under 0.01 fC in both
+  states, because at an input of 0 its well sits at 0.
+- Bench. qinj.sp reads 194.0 fC (run a2_plain-corners, tt).
+
+The bench lies between the two, at 1.13 times the model charges and 0.78
+times the analytic bound, so a factor of 2 or a missing half would show.
+The bench prints the size of the excursion, and a transient of the same
+edge on an earlier netlist of the candidate (the same devices, with
+plain inverters as TG2 drivers), run outside the benches, showed OUT
+falling by 20.8 mV, which is the sign of the hand calculation.
+
+10 Chosen design and margins
+============================
+
+No candidate meets every row. The best trade-off is attempt 3 at the
+sizes of candidate a3_drivers, written to cells/sky130/amux4_switched.yaml
+for step 7 to draw. Its worst figures on the schematic are listed below.
+
+==========  =============  ======================  =================  ============
+Row         Limit          Worst on the schematic  Corner             Margin
+==========  =============  ======================  =================  ============
+ron         2000 ohm max   1810.5 ohm (split.sp)   ss_cold            9.5 %
+leakage     200 pA max     89.9 pA, OUT high       sf                 55 %
+supply      1000 nA max    11.4 nA                 ff_hot             99 %
+charge      50 fC max      143.4 fC                ss_hot             missed
+isolation   60 dB min      not measured                               none
+bandwidth   5 MHz min      8.8 MHz by hand         ss_cold            43 %
+==========  =============  ======================  =================  ============
+
+Charge was read on 2 of the 24 edges of the walk, supply at tt, ss_cold
+and ff_hot only, and leakage with OUT low is missing at ss_cold and
+ss_hot (section 6). The sequence is that of section 2, with TG2 edges of
+97.8 to 238.8 ns over tt, ss_cold and ff_hot (section 7). The body
+edges were not timed by a deck.
+
+Step 7 draws this design with two changes that the study points to.
+TG1 can be halved (candidate a3_tg1half reads 1905.6 ohm at ss_cold in
+ron.sp and 1846.9 ohm in split.sp, TG1 taking 72.3 ohm), and the TG2
+and body lines need drivers with matched rates at every corner (section
+7). Ron keeps 9.5 % margin at ss_cold on the schematic, short of the 20 %
+aimed for, so extraction may add at most about 190 ohm, and the charge row stays listed
+with its best figure.
+
+11 Record of candidates
+=======================
+
+Every candidate that was run is listed below with its run folder under
+build/studies/channel_sizing/runs/ and its figures. Every netlist but
+those of a3_feasibility came from the writer of commit 2ac07c1, and the
+study's own decks (split.sp, wells.sp, edges.sp) and the SWEEP and
+minutes settings were added after it. Runs of the variants were at the
+plan's sizing corners only: ron at ss_cold, charge and leakage at ff,
+27 C.
+
+.. list-table:: Candidates run
+   :header-rows: 1
+   :widths: 14 30 26 30
+
+   * - Candidate
+     - Design
+     - Runs
+     - Figures
+   * - a3_feasibility
+     - feasibility sizes, first writer (long-device inverters, node switches with rail bodies)
+     - a3_feasibility-try1ron, a3_feasibility-try1
+     - ron 1864.5 ohm at ss_cold, charge 119.9 fC at tt (inputs at 0), stopped before the inputs at VDD
+   * - a2_plain
+     - attempt 2 (section 5)
+     - a2_plain-corners, a2_plain-ron_down
+     - section 5, charge 322.1 to 437.5 fC
+   * - a3_drivers
+     - attempt 3 (section 6)
+     - a3_drivers-corners and the reruns named there
+     - section 6, charge 124.1 to 143.4 fC
+   * - a3_tg1half
+     - a3_drivers with TG1 at 700 um
+     - a3_tg1half-ss_cold, a3_tg1half-ff_27
+     - ron 1905.6 ohm (split.sp 1846.9, TG1 72.3 ohm) at ss_cold, charge 138.1 fC and leakage 62.0 and 44.3 pA at ff, 27 C
+   * - a3_slow
+     - a3_drivers with TG2 limiters twice as long
+     - a3_slow-ss_cold, a3_slow-qinj_ss_cold
+     - ron stopped by memory. Charge at ss_cold 68.5 fC closing and 39.1 fC on the address change with the inputs at 0, 48.7 and 87.2 fC at VDD/2 (a3_drivers: 65.4, 50.1, 47.3 and 105.5 fC), stopped before the inputs at VDD
+   * - a3_balanced
+     - a3_drivers with TG2 at 126 um for both devices
+     - a3_balanced-ff_27
+     - charge and leakage none at ff, 27 C (no state with every resistor in range at the inputs at VDD/2)
+   * - a3_short
+     - a3_drivers with TG2 at L 0.2 um, 84 and 126 um
+     - a3_short-ff_27
+     - stopped by memory before a figure
+   * - a3_nodummy
+     - a3_drivers without dummies on OUT
+     - a3_nodummy-ss_cold
+     - stopped before a figure
+
+The runs of a3_short, a3_balanced (ron) and a3_slow (charge at ff,
+27 C) that were started together lost their decks to a race in the first
+form of the make target, which rebuilt the shared deck folder for every
+call. The target now writes a fresh folder and replaces the shared one
+only when its contents change. The variants therefore leave the
+questions of TG2 at L 0.2 um, the N to P balance and the dummies' share
+open, and step 7 takes them up with matched drivers, where charge no
+longer rests on the skew of the lines.
