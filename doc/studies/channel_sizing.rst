@@ -294,8 +294,8 @@ The rows land as follows on the schematic.
   inputs at 0 the same edges read 17.5 to 65.4 fC.
 - Isolation and bandwidth were not measured on attempt 3. The ac run at
   ss_cold was stopped by the machine's memory limit (each run of these
-  netlists holds about 2.4 GB). By hand, 1810 ohm into 10 pF gives a
-  -3 dB frequency of 8.8 MHz.
+  netlists holds about 2.4 GB). 1810 ohm into 10 pF puts the -3 dB
+  frequency at 1 / (2 pi R C) = 8.8 MHz.
 
 7 What sets the charge
 ======================
@@ -408,7 +408,7 @@ leakage     200 pA max     89.9 pA, OUT high       sf                 55 %
 supply      1000 nA max    11.4 nA                 ff_hot             99 %
 charge      50 fC max      143.4 fC                ss_hot             missed
 isolation   60 dB min      not measured                               none
-bandwidth   5 MHz min      8.8 MHz by hand         ss_cold            43 %
+bandwidth   5 MHz min      8.8 MHz from R and C    ss_cold            43 %
 ==========  =============  ======================  =================  ============
 
 Charge was read on 2 of the 24 edges of the walk, supply at tt, ss_cold
@@ -422,8 +422,8 @@ TG1 can be halved (candidate a3_tg1half reads 1905.6 ohm at ss_cold in
 ron.sp and 1846.9 ohm in split.sp, TG1 taking 72.3 ohm), and the TG2
 and body lines need drivers with matched rates at every corner (section
 7). Ron keeps 9.5 % margin at ss_cold on the schematic, short of the 20 %
-aimed for, so extraction may add at most about 190 ohm, and the charge row stays listed
-with its best figure.
+aimed for, so extraction may add at most about 190 ohm, and the charge
+row stays listed with its best figure.
 
 11 Record of candidates
 =======================
