@@ -86,19 +86,26 @@ def supply_route(canvas, side, ring, x):
 
 
 def layout(description):
+    return draw(description, tswitch.draw)
+
+
+def draw(description, draw_switch, inner=None, gap=COLUMN_GAP):
+    """A channel around the T-switch that draw_switch draws; inner labels node X when given.
+
+    gap is the space between the front end and the T-switch."""
     kit = description.kit
     target, top = new_layout(description.name)
     canvas = Canvas(target, top, kit)
 
     # T-switch at the origin
-    switch = tswitch.draw(target, description, f"{description.name}_tswitch", labels=False)
+    switch = draw_switch(target, description, f"{description.name}_tswitch", labels=False)
     place(top, switch.cell, 0, 0)
     in_metal, in_pin = switch.pins["IN"]
 
     # front end left of it, the resistor output level with the T-switch input
     front = front_generator.draw(target, kit, description.name, description)
     output_x, output_y = front_generator.via_point(canvas, front.output, side="right")
-    dx = snap(-COLUMN_GAP - front.outline.x1, kit.grid)
+    dx = snap(-gap - front.outline.x1, kit.grid)
     dy = snap(in_pin.yc - output_y, kit.grid)
     place(top, front.cell, dx, dy)
     front_generator.draw_links(canvas, front, dx, dy)
@@ -107,12 +114,14 @@ def layout(description):
     output_x += dx
     front_generator.via_pad(canvas, output_x, in_pin.yc)
     canvas.box("met2", Box(output_x - BUS_WIDTH / 2, in_pin.y0, in_pin.x1, in_pin.y1))
+    if inner:
+        canvas.label("met2", inner, snap(output_x, kit.grid), snap(in_pin.yc, kit.grid))
 
     # inner clamp rings to the T-switch rings, across the gap
     right = front.outline.x1 + dx
     for net, clamp, fraction in (("VSS", "lower", 0.3), ("VDD", "upper", 0.7)):
         side = front.ring_side(clamp, "inner", "right").moved(dx, dy)
-        supply_route(canvas, side, switch.rings[net], snap(right + fraction * COLUMN_GAP, kit.grid))
+        supply_route(canvas, side, switch.rings[net], snap(right + fraction * gap, kit.grid))
 
     # ports in the top cell
     pad = front.pad.moved(dx, dy)

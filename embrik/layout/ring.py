@@ -32,7 +32,7 @@ def draw(canvas, inner, kind, well="box"):
 
     An ntap ring gets a full nwell box, or with well="annulus" an nwell
     ring of the minimum nwell width, which leaves the inside on the
-    substrate for an n+ clamp."""
+    substrate for an n+ clamp. With well="none" the caller draws the well."""
     kit = canvas.kit
     outer = inner.grown(TAP_WIDTH)
     ring = Ring(kind=kind, inner=inner, outer=outer, sides=sides_of(inner, outer))
@@ -62,7 +62,7 @@ def draw(canvas, inner, kind, well="box"):
         canvas.box(implant, side)
     if kind == "ntap" and well == "box":
         ring.well = canvas.box("nwell", outer.grown(kit.rule("difftap.10")))
-    elif kind == "ntap":
+    elif kind == "ntap" and well == "annulus":
         margin = (kit.rule("nwell.1") - TAP_WIDTH) / 2
         margin = max(kit.rule("difftap.10"), round(margin / kit.grid + 0.5) * kit.grid)
         for side in sides_of(inner.grown(-margin), outer.grown(margin)).values():
