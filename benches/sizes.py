@@ -42,11 +42,14 @@ Bref   ref   0 V = 0.5 * V(vdd) - 0.01
 """
 
 # Ports of each builder in netlist order, with the node on each: the
-# T-switch gates follow the on and off levels, and amux4 selects channel 0.
+# T-switch gates follow the on and off levels, and amux4 selects channel
+# 0. Closed, the switched wells have their rail switches off and their
+# node switches on.
 NODES = {
-    "tswitch": "mid m_{name} out_{name} on off off on on off vdd vss",
-    "channel": "mid m_{name} out_{name} on off off on on off vdd vss",
-    "amux4":   "mid mid mid mid out_{name} vss vss on vdd vss",
+    "tswitch":          "mid m_{name} out_{name} on off off on on off vdd vss",
+    "tswitch_switched": "mid m_{name} out_{name} on off off on on off off on on off vdd vss",
+    "channel":          "mid m_{name} out_{name} on off off on on off vdd vss",
+    "amux4":            "mid mid mid mid out_{name} vss vss on vdd vss",
 }
 
 

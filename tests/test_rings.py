@@ -11,7 +11,7 @@ import pytest
 
 from cases import ring_layouts as sketches
 from embrik.build import build
-from embrik.checks.rings import check, report
+from embrik.checks.rings import box_text, check, report
 
 ROOT = Path(__file__).resolve().parent.parent
 GOOD = ROOT / "cells" / "sky130" / "tswitch.yaml"
@@ -208,6 +208,260 @@ def test_report_lists_open_ring(tmp_path):
 
 
 #----------------------------------------------------------------------
+# Ring nets
+#----------------------------------------------------------------------
+
+# Ring boxes of ring_case, innermost first
+BOXES = ["(-0.910, -1.110; 2.910, 2.110)", "(-2.820, -3.020; 4.820, 4.020)", "(-4.730, -4.930; 6.730, 5.930)"]
+
+
+def test_tswitch_ring_nets(tswitch):
+    for device in check(tswitch):
+        assert [ring.names for ring in device.rings] == [["VSS" if device.kind == "NMOS" else "VDD"]]
+    assert all("net=VSS" in line or "net=VDD" in line for line in report(check(tswitch))[:-1])
+
+
+@pytest.mark.parametrize("device, ring, net", [("nmos", "ptap", "VSS"), ("pmos", "ntap", "VDD")])
+def test_fixed_well_on_its_rail(tmp_path, device, ring, net):
+    devices = check(sketches.ring_case(tmp_path / "rail.gds", device, [dict(kind=ring, labels=[net])]))
+    assert devices[0].faults == []
+    assert devices[0].rings[0].names == [net]
+    assert f"net={net} closed=yes" in report(devices)[0]
+
+
+@pytest.mark.parametrize("device, ring, net, rail", [("nmos", "ptap", "VDD", "VSS"), ("pmos", "ntap", "VSS", "VDD")])
+def test_fixed_well_on_wrong_rail(tmp_path, device, ring, net, rail):
+    path = sketches.ring_case(tmp_path / "rail.gds", device, [dict(kind=ring, labels=[net])])
+    assert faults(path) == [f"{ring} ring {BOXES[0]} is on the wrong rail, {net} instead of {rail}"]
+
+
+def test_fixed_nmos_ring_on_a_body_net(tmp_path):
+    path = sketches.ring_case(tmp_path / "body.gds", "nmos", [dict(kind="ptap", labels=["BN1"])])
+    assert faults(path) == [f"ptap ring {BOXES[0]} is on BN1, needs VSS"]
+
+
+def test_unnamed_ring(tmp_path):
+    devices = check(sketches.ring_case(tmp_path / "unnamed.gds", "nmos", [dict(kind="ptap", labels=[])]))
+    assert devices[0].faults == [f"ptap ring {BOXES[0]} is on no named net"]
+    assert "net=(unnamed)" in report(devices)[0]
+
+
+@pytest.mark.parametrize("labels", [["VSS", "BN1"], ["BN1", "VSS"]])
+def test_ring_with_two_names(tmp_path, labels):
+    devices = check(sketches.ring_case(tmp_path / "two.gds", "nmos", [dict(kind="ptap", labels=labels)]))
+    assert devices[0].faults == [f"ptap ring {BOXES[0]} joins several named nets (BN1, VSS)"]
+    assert "net=(BN1|VSS)" in report(devices)[0]
+
+
+@pytest.mark.parametrize("metal", ["met2", "met3", "met4"])
+def test_label_up_a_via_stack(tmp_path, metal):
+    devices = check(sketches.ring_case(tmp_path / "stack.gds", "nmos", [dict(kind="ptap", label_on=metal)]))
+    assert devices[0].rings[0].names == ["VSS"]
+    assert devices[0].faults == []
+
+
+def test_label_on_metal_with_no_via_down(tmp_path):
+    path = sketches.ring_case(tmp_path / "floating.gds", "nmos",
+                              [dict(kind="ptap", label_on="met2", floating=True)])
+    assert faults(path) == [f"ptap ring {BOXES[0]} is on no named net"]
+
+
+@pytest.mark.parametrize("label_in", ["block", "top"])
+def test_labels_of_a_placed_subcell(tmp_path, label_in):
+    devices = check(sketches.placed_case(tmp_path / "placed.gds", label_in))
+    assert len(devices) == 1 and devices[0].deep
+    assert [ring.names for ring in devices[0].rings] == [["BN2"], ["VDD"], ["VSS"]]
+    assert devices[0].faults == []
+
+
+@pytest.mark.parametrize("clamp, rings, expected", [
+    ("nclamp", [dict(kind="ptap", labels=["VDD"]), dict(kind="ntap", well="ring")],
+     f"ptap ring {BOXES[0]} is on the wrong rail, VDD instead of VSS"),
+    ("nclamp", [dict(kind="ptap"), dict(kind="ntap", well="ring", labels=["VSS"])],
+     f"ntap ring {BOXES[1]} is on the wrong rail, VSS instead of VDD"),
+    ("pclamp", [dict(kind="ntap", labels=["VSS"]), dict(kind="ptap")],
+     f"ntap ring {BOXES[0]} is on the wrong rail, VSS instead of VDD"),
+    ("pclamp", [dict(kind="ntap"), dict(kind="ptap", labels=["OUT"])],
+     f"ptap ring {BOXES[1]} is on OUT, needs VSS"),
+])
+def test_clamp_rings_on_their_rails(tmp_path, clamp, rings, expected):
+    assert faults(sketches.ring_case(tmp_path / "clamp.gds", clamp, rings)) == [expected]
+
+
+#----------------------------------------------------------------------
+# Switched wells
+#----------------------------------------------------------------------
+
+@pytest.mark.parametrize("net", ["BN1", "BN2", "OUT"])
+def test_switched_nmos_passes(tmp_path, net):
+    devices = check(sketches.ring_case(tmp_path / "nmos.gds", "nmos", sketches.switched_nmos(net), deep=True))
+    assert devices[0].deep
+    assert [(ring.kind, ring.net) for ring in devices[0].rings] == [("ptap", net), ("ntap", "VDD"), ("ptap", "VSS")]
+    assert devices[0].faults == []
+    lines = report(devices)
+    assert lines[0].startswith("NMOS over deep n-well ring_case ")
+    assert lines[-1] == "ring check: PASS (1 devices)"
+
+
+@pytest.mark.parametrize("net", ["BP1", "BP2", "OUT"])
+def test_switched_pmos_passes(tmp_path, net):
+    devices = check(sketches.ring_case(tmp_path / "pmos.gds", "pmos", sketches.switched_pmos(net)))
+    assert [(ring.kind, ring.net) for ring in devices[0].rings] == [("ntap", net), ("ptap", "VSS")]
+    assert devices[0].faults == []
+
+
+def test_body_switch_in_the_series_well(tmp_path):
+    devices = check(sketches.shared_well_case(tmp_path / "shared.gds"))
+    assert len(devices) == 2
+    assert all(device.deep and device.faults == [] for device in devices)
+    assert devices[0].rings[0].polygon == devices[1].rings[0].polygon
+
+
+@pytest.mark.parametrize("device, rings, expected", [
+    ("nmos", sketches.switched_nmos(deep=None, outer=None),
+     f"body ring {BOXES[0]} on BN1 is not a guard, needs an ntap ring at VDD then a ptap ring at VSS around it"),
+    ("pmos", sketches.switched_pmos(outer=None),
+     f"body ring {BOXES[0]} on BP1 is not a guard, needs a ptap ring at VSS around it"),
+])
+def test_body_ring_alone_is_no_guard(tmp_path, device, rings, expected):
+    path = sketches.ring_case(tmp_path / "alone.gds", device, rings, deep=device == "nmos")
+    assert faults(path) == [expected]
+
+
+def test_body_and_deep_rings_without_vss_ring(tmp_path):
+    path = sketches.ring_case(tmp_path / "no_vss.gds", "nmos", sketches.switched_nmos(outer=None), deep=True)
+    assert faults(path) == ["missing third ring, needs ptap around the ntap ring"]
+
+
+def test_vss_ring_innermost_over_deep_nwell(tmp_path):
+    path = sketches.ring_case(tmp_path / "vss.gds", "nmos", sketches.switched_nmos("VSS"), deep=True)
+    assert faults(path) == [f"ptap ring {BOXES[0]} on VSS is innermost over deep n-well, "
+                            f"needs the body ring of the p-well first"]
+
+
+@pytest.mark.parametrize("device, changes, expected", [
+    ("nmos", dict(body=dict(kind="ptap", labels=["VDD"])),
+     f"ptap ring {BOXES[0]} is on the wrong rail, VDD instead of VSS"),
+    ("nmos", dict(deep=dict(kind="ntap", well="ring", labels=["VSS"])),
+     f"ntap ring {BOXES[1]} is on the wrong rail, VSS instead of VDD"),
+    ("nmos", dict(deep=dict(kind="ntap", well="ring", labels=["BN1"])),
+     f"ntap ring {BOXES[1]} is on BN1, needs VDD"),
+    ("nmos", dict(outer=dict(kind="ptap", labels=["VDD"])),
+     f"ptap ring {BOXES[2]} is on the wrong rail, VDD instead of VSS"),
+    ("nmos", dict(outer=dict(kind="ptap", labels=["BN1"])),
+     f"ptap ring {BOXES[2]} is on BN1, needs VSS"),
+    ("pmos", dict(body=dict(kind="ntap", labels=["VSS"])),
+     f"ntap ring {BOXES[0]} is on the wrong rail, VSS instead of VDD"),
+    ("pmos", dict(outer=dict(kind="ptap", labels=["VDD"])),
+     f"ptap ring {BOXES[1]} is on the wrong rail, VDD instead of VSS"),
+])
+def test_switched_well_ring_on_wrong_net(tmp_path, device, changes, expected):
+    rings = sketches.switched_nmos(**changes) if device == "nmos" else sketches.switched_pmos(**changes)
+    path = sketches.ring_case(tmp_path / "net.gds", device, rings, deep=device == "nmos")
+    assert faults(path) == [expected]
+
+
+@pytest.mark.parametrize("device, ring, labels, expected", [
+    ("nmos", "body",  [],             f"ptap ring {BOXES[0]} is on no named net"),
+    ("nmos", "deep",  [],             f"ntap ring {BOXES[1]} is on no named net"),
+    ("nmos", "outer", [],             f"ptap ring {BOXES[2]} is on no named net"),
+    ("nmos", "body",  ["BN1", "BN2"], f"ptap ring {BOXES[0]} joins several named nets (BN1, BN2)"),
+    ("nmos", "body",  ["BN2", "BN1"], f"ptap ring {BOXES[0]} joins several named nets (BN1, BN2)"),
+    ("nmos", "outer", ["VSS", "VDD"], f"ptap ring {BOXES[2]} joins several named nets (VDD, VSS)"),
+    ("pmos", "body",  [],             f"ntap ring {BOXES[0]} is on no named net"),
+    ("pmos", "outer", ["BP1", "VSS"], f"ptap ring {BOXES[1]} joins several named nets (BP1, VSS)"),
+])
+def test_switched_well_ring_without_one_name(tmp_path, device, ring, labels, expected):
+    switched = sketches.switched_nmos if device == "nmos" else sketches.switched_pmos
+    rings = switched()
+    index = ["body", "deep", "outer"].index(ring) if device == "nmos" else ["body", "outer"].index(ring)
+    rings[index] = dict(rings[index], labels=labels)
+    path = sketches.ring_case(tmp_path / "names.gds", device, rings, deep=device == "nmos")
+    assert faults(path) == [expected]
+
+
+@pytest.mark.parametrize("device, ring, expected", [
+    ("nmos", "body",  "wrong ring type, innermost ring is ntap, needs ptap"),
+    ("nmos", "deep",  "wrong second ring type, ptap around the innermost ring, needs ntap"),
+    ("nmos", "outer", "missing third ring, needs ptap around the ntap ring"),
+    ("pmos", "body",  "wrong ring type, innermost ring is ptap, needs ntap"),
+    ("pmos", "outer", f"body ring {BOXES[0]} on BP1 is not a guard, needs a ptap ring at VSS around it"),
+])
+def test_gap_in_switched_well_ring(tmp_path, device, ring, expected):
+    switched = sketches.switched_nmos if device == "nmos" else sketches.switched_pmos
+    devices = check(sketches.ring_case(tmp_path / "gap.gds", device, switched(gap=ring), deep=device == "nmos"))
+    assert devices[0].faults == [expected]
+    assert len(devices[0].open_rings) == 1
+
+
+# The annulus of the second ring reaches 3.00 um beyond the device and its
+# hole 2.23 um, so a deep n-well between the two is closed.
+@pytest.mark.parametrize("margin, closed", [(2.615, True), (2.23, True), (2.22, False), (3.0, True), (3.01, False)])
+def test_deep_nwell_closed_by_the_annulus(tmp_path, margin, closed):
+    path = sketches.ring_case(tmp_path / "deep.gds", "nmos", sketches.switched_nmos(), deep=margin)
+    expected = [] if closed else [f"ntap ring {BOXES[1]} is not on an nwell annulus closing the deep n-well "
+                                  f"under the device"]
+    assert faults(path) == expected
+
+
+def test_deep_nwell_under_part_of_the_device(tmp_path):
+    path = sketches.ring_case(tmp_path / "part.gds", "nmos", sketches.switched_nmos(),
+                              deep=(1.0, -2.6, 4.6, 3.6))
+    assert faults(path) == ["NMOS only partly over deep n-well",
+                            f"ntap ring {BOXES[1]} is not on an nwell annulus closing the deep n-well "
+                            f"under the device"]
+
+
+#----------------------------------------------------------------------
+# Built switched T-switch
+#----------------------------------------------------------------------
+
+SWITCHED = ROOT / "cells" / "sky130" / "tswitch_switched.yaml"
+
+
+@pytest.fixture(scope="module")
+def tswitch_switched(tmp_path_factory):
+    return build(SWITCHED, out_root=tmp_path_factory.mktemp("switched")) / "tswitch_switched.gds"
+
+
+def rings_of(devices, cell):
+    """Ring nets, innermost first, of the devices in one cell."""
+    found = {tuple(ring.net for ring in device.rings) for device in devices if device.cells == [cell]}
+    assert len(found) == 1, found
+    return list(found.pop())
+
+
+def test_tswitch_switched_passes(tswitch_switched):
+    result = run(tswitch_switched, "--description", SWITCHED)
+    assert result.returncode == 0, result.stdout
+    assert result.stdout.splitlines()[-1].startswith("ring check: PASS (")
+
+    devices = check(tswitch_switched)
+    assert rings_of(devices, "tswitch_switched_tg2_n") == ["BN2", "VDD", "VSS"]
+    assert rings_of(devices, "tswitch_switched_tg2_p") == ["BP2", "VSS"]
+    assert rings_of(devices, "tswitch_switched_dummy_n") == ["OUT", "VDD", "VSS"]
+    assert rings_of(devices, "tswitch_switched_dummy_p") == ["OUT", "VSS"]
+    assert rings_of(devices, "tswitch_switched_shunt_n") == ["VSS"]
+    assert rings_of(devices, "tswitch_switched_shunt_p") == ["VDD"]
+
+
+@pytest.mark.parametrize("cell, position, expected", [
+    ("tg2_n", 0, "wrong ring type, innermost ring is ntap, needs ptap"),
+    ("tg2_n", 1, "wrong second ring type, ptap around the innermost ring, needs ntap"),
+    ("tg2_n", 2, "missing third ring, needs ptap around the ntap ring"),
+    ("tg2_p", 0, "wrong ring type, innermost ring is ptap, needs ntap"),
+    ("tg2_p", 1, "body ring {box} on BP2 is not a guard, needs a ptap ring at VSS around it"),
+])
+def test_gap_in_tswitch_switched_ring(tswitch_switched, tmp_path, cell, position, expected):
+    cell = f"tswitch_switched_{cell}"
+    rings = next(device for device in check(tswitch_switched) if device.cells == [cell]).rings
+    patched = sketches.cut_ring_band(tswitch_switched, tmp_path / "gap.gds", rings[position].box)
+    failing = [device for device in check(patched) if device.faults]
+    assert failing and all(device.cells == [cell] for device in failing)
+    assert all(device.faults == [expected.format(box=box_text(rings[0].box))] for device in failing)
+
+
+#----------------------------------------------------------------------
 # Command line
 #----------------------------------------------------------------------
 
@@ -217,6 +471,14 @@ def test_fault_exits_one(tmp_path):
     assert result.returncode == 1
     assert "ring check: FAIL" in result.stdout
     assert "wrong ring type" in result.stdout
+
+
+def test_body_ring_alone_from_command_line(tmp_path):
+    path = sketches.ring_case(tmp_path / "alone.gds", "pmos", sketches.switched_pmos(outer=None))
+    result = run(path)
+    assert result.returncode == 1
+    assert "ring check: FAIL (1 of 1 devices)" in result.stdout
+    assert "is not a guard" in result.stdout
 
 
 def unable(result, words):

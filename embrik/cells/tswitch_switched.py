@@ -229,8 +229,8 @@ def draw(target, description, name, labels=True):
         for terminal in placement.block.rails:
             requests.append((placement, terminal, max(1, int(terminal.box.width / STRIP_EVERY))))
 
-    # wide rails first, so that rings take what is left at the ends
-    requests.sort(key=lambda request: -request[2])
+    # the least room for each strip first
+    requests.sort(key=lambda request: request[1].box.width / request[2])
     used = {net: [] for net, _ in TRACKS}
     for placement, terminal, count in requests:
         box = placement.at(terminal.box)

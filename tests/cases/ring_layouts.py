@@ -4,6 +4,7 @@
 
 import klayout.db as db
 
+from embrik.checks.rings import RAIL_OF
 from embrik.kits import load_kit
 
 TAP_WIDTH      = 0.41
@@ -15,6 +16,7 @@ IMPLANT_MARGIN = 0.125
 WELL_MARGIN    = 0.18
 RING_CLEARANCE = 0.50
 RING_SPACING   = 1.50
+VIA            = 0.15
 
 
 class Sketch:
@@ -29,6 +31,10 @@ class Sketch:
     def box(self, name, x0, y0, x1, y1):
         index = self.layout.layer(*self.kit.layer(name))
         self.top.shapes(index).insert(db.DBox(x0, y0, x1, y1))
+
+    def label(self, metal, text, x, y):
+        index = self.layout.layer(*self.kit.layer(f"{metal}_label"))
+        self.top.shapes(index).insert(db.DText(text, x, y))
 
     def write(self, path):
         self.layout.write(str(path))
@@ -92,10 +98,33 @@ def cuts(sketch, layer, side, name, size, pitch, limit=None):
             sketch.box(layer, across - size / 2, position, across + size / 2, position + size)
 
 
-def draw_ring(sketch, inner, kind, well="filled", missing=None, gap=0.0, broken=None, licons=None):
-    """Draws a ptap or ntap ring around inner and returns its outer box."""
+def draw_labels(sketch, side, labels, metal, floating=False):
+    """Labels spread along a horizontal ring side, on met1 or up a via stack.
+
+    A floating label sits on a metal pad above the ring with no via down."""
+    x0, y0, x1, y1 = side
+    y = (y0 + y1) / 2
+    for index, text in enumerate(labels):
+        x = x0 + (x1 - x0) * (index + 1) / (len(labels) + 1)
+        if metal != "met1":
+            stack = [("via1", "met2"), ("via2", "met3"), ("via3", "met4")]
+            for cut, upper in stack[:int(metal[-1]) - 1]:
+                if not floating:
+                    sketch.box(cut, x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2)
+                sketch.box(upper, x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+            sketch.box(f"{metal}_pin", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+        sketch.label(metal, text, x, y)
+
+
+def draw_ring(sketch, inner, kind, well="filled", missing=None, gap=0.0, broken=None, licons=None,
+              labels=None, label_on="met1", floating=False):
+    """Draws a ptap or ntap ring around inner and returns its outer box.
+
+    The ring is labelled with its rail unless labels names its nets."""
     broken = broken or {}
+    labels = [RAIL_OF[kind]] if labels is None else labels
     outer = grown(inner, TAP_WIDTH)
+    draw_labels(sketch, sides_of(inner, outer)["bottom"], labels, label_on, floating)
     for name, side in sides_of(inner, outer).items():
         if name == missing:
             continue
@@ -129,16 +158,35 @@ def draw_ring(sketch, inner, kind, well="filled", missing=None, gap=0.0, broken=
 # Cases
 #----------------------------------------------------------------------
 
-def ring_case(path, device, rings, shift=0.0):
-    """A device in nested rings given innermost first as draw_ring options."""
-    sketch = Sketch()
-    extent = moved(draw_device(sketch, device, x=shift), -shift)
+# A deep n-well reaches to the middle of the second ring, so an nwell
+# annulus there encloses it and covers its edge.
+DEEP_MARGIN = RING_CLEARANCE + TAP_WIDTH + RING_SPACING + TAP_WIDTH / 2
+
+
+def nest(sketch, extent, rings, deep=False):
+    """Nested rings around extent, given innermost first as draw_ring options.
+
+    deep draws a deep n-well: True for one that the second ring's annulus
+    closes, a margin around extent, or a box."""
+    if deep is True:
+        deep = DEEP_MARGIN
+    if isinstance(deep, tuple):
+        sketch.box("dnwell", *deep)
+    elif deep:
+        sketch.box("dnwell", *grown(extent, deep))
     inner = grown(extent, RING_CLEARANCE)
     for options in rings:
         options = dict(options)
         outer = draw_ring(sketch, inner, options.pop("kind"), **options)
         inner = grown(outer, RING_SPACING)
-    return sketch.write(path)
+    return sketch
+
+
+def ring_case(path, device, rings, shift=0.0, deep=False):
+    """A device in nested rings, over a deep n-well when deep is given."""
+    sketch = Sketch()
+    extent = moved(draw_device(sketch, device, x=shift), -shift)
+    return nest(sketch, extent, rings, deep).write(path)
 
 
 def shared_wall_case(path):
@@ -181,6 +229,68 @@ def no_cell_case(path):
 
 
 #----------------------------------------------------------------------
+# Switched wells
+#----------------------------------------------------------------------
+
+def switched(rings, gap, changes):
+    """Ring options innermost first. gap names a ring to cut, and changes
+    replace the options of a ring by its name, or leave it out when None."""
+    rings = dict(rings, **changes)
+    if gap:
+        rings[gap] = dict(rings[gap], gap=0.3)
+    return [options for options in rings.values() if options is not None]
+
+
+def switched_nmos(net="BN1", gap=None, **changes):
+    """Rings of an NMOS in an isolated p-well: body, deep and outer."""
+    rings = {
+        "body":  dict(kind="ptap", labels=[net]),
+        "deep":  dict(kind="ntap", well="ring"),
+        "outer": dict(kind="ptap"),
+    }
+    return switched(rings, gap, changes)
+
+
+def switched_pmos(net="BP1", gap=None, **changes):
+    """Rings of a PMOS in a switched n-well: body and outer."""
+    rings = {
+        "body":  dict(kind="ntap", labels=[net]),
+        "outer": dict(kind="ptap"),
+    }
+    return switched(rings, gap, changes)
+
+
+def shared_well_case(path):
+    """A series NMOS and a small body switch in one isolated p-well."""
+    sketch = Sketch()
+    series = draw_device(sketch, "nmos")
+    switch = draw_device(sketch, "nmos", x=series[2] + 1.0)
+    extent = (series[0], series[1], switch[2], switch[3])
+    return nest(sketch, extent, switched_nmos(), deep=True).write(path)
+
+
+def placed_case(path, label_in="block"):
+    """A switched NMOS drawn in a subcell placed rotated and moved.
+
+    The body label is in the subcell or, with label_in="top", in the top
+    cell at its placed position."""
+    sketch = Sketch(top="block")
+    extent = draw_device(sketch, "nmos")
+    labels = ["BN2"] if label_in == "block" else []
+    nest(sketch, extent, switched_nmos(body=dict(kind="ptap", labels=labels)), deep=True)
+    placement = db.DCplxTrans(1.0, 90.0, False, 20.0, 5.0)
+    top = sketch.layout.create_cell("ring_top")
+    top.insert(db.DCellInstArray(sketch.top.cell_index(), placement))
+    if label_in == "top":
+        inner = grown(extent, RING_CLEARANCE)
+        side = sides_of(inner, grown(inner, TAP_WIDTH))["bottom"]
+        point = placement * db.DPoint((side[0] + side[2]) / 2, (side[1] + side[3]) / 2)
+        index = sketch.layout.layer(*sketch.kit.layer("met1_label"))
+        top.shapes(index).insert(db.DText("BN2", point.x, point.y))
+    return sketch.write(path)
+
+
+#----------------------------------------------------------------------
 # Ring gap on a built GDS
 #----------------------------------------------------------------------
 
@@ -212,5 +322,31 @@ def cut_ring_side(source, target, cell_name, side="left"):
         doomed = [shape for shape in shapes.each() if shape.bbox().inside(cut)]
         for shape in doomed:
             shapes.erase(shape)
+    layout.write(str(target))
+    return target
+
+
+def cut_ring_band(source, target, box, height=1.0):
+    """Cuts a band across the middle of the left side of the ring with the
+    given box (um, top cell), in every cell that draws a part of it."""
+    layout = db.Layout()
+    layout.read(str(source))
+    kit = load_kit("sky130")
+    top = layout.top_cells()[0]
+    middle = (box.bottom + box.top) / 2
+    band = db.DBox(box.left, middle - height / 2, box.left + TAP_WIDTH, middle + height / 2).to_itype(layout.dbu)
+
+    for name in ("tap", "licon", "li", "mcon", "met1"):
+        index = layout.find_layer(*kit.layer(name))
+        cuts = {}
+        iterator = top.begin_shapes_rec_touching(index, band)
+        while not iterator.at_end():
+            cuts.setdefault(iterator.cell_index(), db.Region()).insert(band.transformed(iterator.trans().inverted()))
+            iterator.next()
+        for cell_index, cut in cuts.items():
+            shapes = layout.cell(cell_index).shapes(index)
+            kept = db.Region(shapes) - cut
+            shapes.clear()
+            shapes.insert(kept)
     layout.write(str(target))
     return target
