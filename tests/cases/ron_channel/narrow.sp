@@ -1,0 +1,7 @@
+* narrow.sp: channel_switched stand-in with a peak off the coarse steps
+.subckt channel_switched IN M OUT T1 T1B SH SHB T2 T2B BR BRB BC BCB VDD VSS
+Rseries IN     X      300
+Blevel  level  0      V = V(IN) / V(VDD)
+Bgates  X      OUT    I = V(X, OUT) / (400
++ + 1200 * exp(-((V(level) - 0.6134) / 0.02) * ((V(level) - 0.6134) / 0.02)))
+.ends channel_switched

@@ -1,0 +1,5 @@
+* offset.sp: channel_switched stand-in whose X always sits 1 V above IN
+.subckt channel_switched IN M OUT T1 T1B SH SHB T2 T2B BR BRB BC BCB VDD VSS
+Vx      X      IN     1
+Rgates  IN     OUT    1300
+.ends channel_switched
