@@ -151,3 +151,118 @@ The faults of the specification are planted against the amux4 block and
 listed in the amux4 datasheet, section 6. The ring_gap patch cuts the
 left segment of every tg2_n ring, the channel's among them, and ``make
 checks`` fails.
+
+8 Switched-well channel
+=======================
+
+8.1 Design
+----------
+
+channel_switched is the channel that the sizing study chose (candidate
+a3_drivers, doc/studies/channel_sizing.rst, section 10), drawn with its
+wells. Its front end is that of section 1, and its T-switch is the cell
+tswitch_switched (cells/sky130/tswitch_switched.yaml). The sequencer
+drivers stay in amux4, so every line of the T-switch is a port.
+
+Each series gate stands in wells of its own. The NMOS of TG1 and TG2 are
+each in an isolated p-well over deep n-well (body nets BN1 and BN2), and
+the PMOS of each in a switched n-well (BP1 and BP2). Each well holds two
+node switches of its type, one for its own body and one for the other
+well of the same gate, so the node switches sit in the wells of their
+gate as the study's schematic has them. The rail switches and the shunts
+stand in fixed wells. The antiphase dummies on OUT stand in wells of
+their own whose body is OUT.
+
+The ports are listed below. The body nets are labelled on their tracks
+without pins, for probes.
+
+==============  =======  ============================================
+Port            Layer    Function
+==============  =======  ============================================
+IN              met2     pad node (channel) or T-switch input
+M               met2     middle node, for testbenches
+OUT             met2     common output
+T1, T1B         met3     TG1 gates, NMOS and PMOS
+SH, SHB         met3     shunt gates, NMOS and PMOS
+T2, T2B         met3     TG2 gates, and the antiphase dummies' gates
+BR, BRB         met3     rail switches, high and low while the channel
+                         is open
+BC, BCB         met3     node switches, high and low while the channel
+                         is closed
+VDD, VSS        met2     supplies
+==============  =======  ============================================
+
+8.2 Devices
+-----------
+
+The sizes below are written in cells/sky130/channel_switched.yaml and
+tswitch_switched.yaml, and equal those of the study's schematic, apart
+from the series devices, which are drawn whole instead of in two halves.
+
+===========  =========  ========  =======  =======  =====================
+Device       Model      Finger W  L        Fingers  Well
+===========  =========  ========  =======  =======  =====================
+tg1_n        nfet_01v8  7.0 um    0.15 um  200      p-well BN1
+tg1_p        pfet_01v8  7.0 um    0.15 um  200      n-well BP1
+tg2_n        nfet_01v8  7.0 um    0.25 um  14       p-well BN2
+tg2_p        pfet_01v8  7.0 um    0.25 um  22       n-well BP2
+dummy_n      nfet_01v8  7.35 um   0.25 um  6        p-well on OUT
+dummy_p      pfet_01v8  7.35 um   0.25 um  6        n-well on OUT
+shunt_n      nfet_01v8  2.0 um    0.15 um  2        substrate
+shunt_p      pfet_01v8  2.0 um    0.15 um  2        n-well at VDD
+body_rail_n  nfet_01v8  0.84 um   4.0 um   1        substrate, 2 of them
+body_rail_p  pfet_01v8  0.84 um   4.0 um   1        n-well at VDD, 2
+body_node_n  nfet_01v8  0.84 um   4.0 um   1        p-wells, 2 in each
+body_node_p  pfet_01v8  0.84 um   4.0 um   1        n-wells, 2 in each
+===========  =========  ========  =======  =======  =====================
+
+Every device has edge dummies with their gates on the body of their
+well. Because TG2 has an even finger count, both of its ends are on M,
+and no TG2 dummy touches OUT. The antiphase dummies have every diffusion,
+their edge dummies' gates and their well on OUT.
+
+8.3 Wells and rings
+-------------------
+
+The well generator (embrik/layout/wells.py) draws the members of one
+well side by side and closes a body tap ring on the body net around
+them, with every dummy gate strapped to it. An isolated p-well is then
+enclosed by an n-well annulus as wide as its two overlaps of the deep
+n-well (0.40 um outside and 1.03 um inside, 1.43 um in all), which
+carries an n-tap ring at VDD, and then by a p-tap ring at VSS. A switched
+n-well is enclosed by a p-tap ring at VSS. Devices in fixed wells keep
+the single ring of the attempt 1 cells.
+
+Blocks are spaced by the kit's well rules, read from the kit table: 6.3
+um between deep n-wells, 4.5 um from a deep n-well to an n-well on
+another net, and 1.27 um between n-wells. The front end stands 4.5 um
+left of the T-switch for the same reason.
+
+8.4 Layout
+----------
+
+The blocks stand in two rows on either side of a channel of nine met2
+tracks (VSS, BN1, BN2, IN, M, OUT, BP1, BP2, VDD), with IN, M and OUT 1.0
+um wide. The lower row holds TG1's NMOS, the NMOS shunt, TG2's NMOS, the
+PMOS dummy and the NMOS rail switches, and is mirrored, so that in both
+rows the source and drain straps and the ring sides face the channel and
+the gates face outward. A block's row follows its first gate line, so
+T2 (TG2's NMOS and the PMOS dummy) and T2B (TG2's PMOS and the NMOS
+dummy) each stay in one row. Met3 strips join the straps and the ring
+sides to their tracks, one for every 5 um of strap, and met2 strips carry
+each gate to one met3 bus per line outside its row. The T-switch is
+10640 um2 and the channel 12039 um2. ``make plots`` writes a picture of
+each to build/sky130/NAME/NAME.png.
+
+8.5 Layout checks
+-----------------
+
+``make checks`` runs the dummy and ring checks on both cells. Every
+series gate has 4 dummy gates on each side at its own length, which
+gives 2.005 um of dummy diffusion for TG1 and 2.405 um for TG2. The node
+switches in a series gate's well are measured with it and list under its
+name, with 4.565 um each side. The ring check reads the net of every
+ring from the metal and its labels, and finds each switched p-well in
+its body ring, the n-tap ring at VDD and the p-tap ring at VSS, and each
+switched n-well in its body ring and the p-tap ring at VSS. A body ring
+is never taken as a guard.

@@ -427,9 +427,14 @@ The findings and what covers them are listed in Table 6.
        or NWell ring at VDD, then by a p-tap ring at VSS. A body ring
        counts as no guard, and the ring check reads the net of each ring
        (architecture, sections 1.3 and 5).
-     - Not built yet. Step 7, the SKY130 channel drawn with switched
-       bodies, with ring check tests on a body ring alone and ring_gap on
-       both kinds of ring.
+     - The ring check reads the net of each ring from the metal and its
+       labels, and tests/test_rings.py holds a body ring alone, a body
+       ring with its VDD ring and no VSS ring, a VSS ring innermost over
+       deep n-well, rings on the wrong rail or on no named net, and a gap
+       in each kind of ring. The faults ring_gap_body, ring_gap_deep and
+       ring_gap_outer of signoff/amux4_sky130.toml cut each ring around
+       the switched p-well of tg2_n in channel_switched. On SG13G2 it is
+       not built yet (step 9).
    * - DR16
      - SG13G2. TG1 or TG2a at a third of its width raises the total ron
        at ss_cold from 2814 to about 3056 ohm, only 1.9 % over the row.
@@ -437,9 +442,11 @@ The findings and what covers them are listed in Table 6.
      - minor
      - The patch narrows every series switch of one channel to a third
        of its width (architecture, section 7).
-     - Not built yet. Step 7 on SKY130 and step 10 on SG13G2. The SKY130
-       patch of today stays a listed fault, because spec:ron fails
-       without it.
+     - On SKY130 the fault narrow_series_channel narrows TG1 and TG2 of
+       channel_switched, both types, to a third of their width and must
+       fail the project row ron_channel (signoff/amux4_sky130.toml). The
+       amux4 patch stays a listed fault until amux4 is drawn with that
+       channel, because spec:ron fails without it. Step 10 on SG13G2.
 
 The review did not cover layout coupling, well capacitances after
 extraction, body switch and sequencer timing (including whether the 1 us
@@ -524,10 +531,13 @@ The findings and what covers them are listed in Table 7.
        section 1.3).
      - The SKY130 attempt 1 layout has no dummy on OUT's diffusion,
        because every TG2 dummy sits on M. The leak bench of step 5 runs
-       on the extracted netlist, which holds every drawn dummy. Dummies
-       on OUT arrive with the sized channel in step 7 (SKY130) and step
-       10 (SG13G2), where the leak run over 30 samples belongs to the
-       guarded SG13G2 design.
+       on the extracted netlist, which holds every drawn dummy.
+       channel_switched has its antiphase dummies on OUT with gate,
+       diffusions, edge dummies and well on OUT, and TG2's even finger
+       counts put no TG2 dummy on OUT. Its one-channel leak deck runs on
+       the extraction, which holds them (doc/channel.rst, section 8).
+       Step 10 (SG13G2) holds the leak run over 30 samples of the
+       guarded design.
    * - DR21
      - Pad 2 at -0.5 V with channel 0 closed at VDD. The 160 um TG1
        overpowers the 2 um shunt and M goes to -0.2 V. The follower then

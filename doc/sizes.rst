@@ -31,33 +31,38 @@ that never reaches its switch fails.
 
 The cases below are built and signed off.
 
-=====================  ========  ============================================
-Case                   Builder   Sizes
-=====================  ========  ============================================
-tswitch_narrowest      tswitch   every MOS at the least finger of 0.84 um
-tswitch_odd_grid       tswitch   fingers of 0.845, 1.115, 2.005 and 3.335 um,
-                                 gates of 0.155 to 0.175 um, 1 to 7 fingers
-tswitch_widest         tswitch   TG1 at the widest finger of 100 um
-tswitch_long           tswitch   gates of 0.25 and 0.5 um in 7 um fingers
-tswitch_longest_gate   tswitch   gates of 1 to 8 um, one dummy a side
-channel_res_0p35       channel   res_xhigh_po of 0.35 um at the least body
-                                 of 0.51 um
-channel_res_0p69       channel   res_xhigh_po of 0.69 um
-channel_res_1p41       channel   res_xhigh_po of 1.41 um
-channel_res_2p85       channel   res_xhigh_po of 2.85 um
-channel_res_5p73       channel   res_xhigh_po of 5.73 um
-channel_narrowest      channel   clamp stripes of 0.29 by 0.29 um, the least
-                                 resistor and MOS
-channel_supply_offset  channel   supply ring sides less than a via2 pitch
-                                 apart in height, from a random size draw
-channel_wide_clamps    channel   clamp stripes of 40.005 and 25 um at odd
-                                 grid lengths, a 10.005 um resistor body
-channel_plan           channel   the sizing study's starting point: TG1 of
-                                 200 fingers of 7 um, TG2 of 14 and 21
-                                 fingers at 0.25 um
-amux4_narrowest        amux4     the least sizes, one finger a half
-amux4_odd_grid         amux4     odd grid widths and a 1.41 um resistor
-=====================  ========  ============================================
+==========================  ================  ============================================
+Case                        Builder           Sizes
+==========================  ================  ============================================
+tswitch_narrowest           tswitch           every MOS at the least finger of 0.84 um
+tswitch_odd_grid            tswitch           fingers of 0.845, 1.115, 2.005 and 3.335 um,
+                                              gates of 0.155 to 0.175 um, 1 to 7 fingers
+tswitch_widest              tswitch           TG1 at the widest finger of 100 um
+tswitch_long                tswitch           gates of 0.25 and 0.5 um in 7 um fingers
+tswitch_longest_gate        tswitch           gates of 1 to 8 um, one dummy a side
+channel_res_0p35            channel           res_xhigh_po of 0.35 um at the least body
+                                              of 0.51 um
+channel_res_0p69            channel           res_xhigh_po of 0.69 um
+channel_res_1p41            channel           res_xhigh_po of 1.41 um
+channel_res_2p85            channel           res_xhigh_po of 2.85 um
+channel_res_5p73            channel           res_xhigh_po of 5.73 um
+channel_narrowest           channel           clamp stripes of 0.29 by 0.29 um, the least
+                                              resistor and MOS
+channel_supply_offset       channel           supply ring sides less than a via2 pitch
+                                              apart in height, from a random size draw
+channel_wide_clamps         channel           clamp stripes of 40.005 and 25 um at odd
+                                              grid lengths, a 10.005 um resistor body
+channel_plan                channel           the sizing study's starting point: TG1 of
+                                              200 fingers of 7 um, TG2 of 14 and 21
+                                              fingers at 0.25 um
+tswitch_switched_chosen     tswitch_switched  switched wells at the chosen sizes of
+                                              tswitch_switched.yaml
+tswitch_switched_narrowest  tswitch_switched  switched wells with every MOS at one
+                                              finger of 0.84 um, the body switches at
+                                              the least length of 0.5 um
+amux4_narrowest             amux4             the least sizes, one finger a half
+amux4_odd_grid              amux4             odd grid widths and a 1.41 um resistor
+==========================  ================  ============================================
 
 The cases below are refused, each with one line that names the file, the
 key and the reason. tests/test_sizes.py holds each message.

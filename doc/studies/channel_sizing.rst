@@ -425,6 +425,17 @@ and body lines need drivers with matched rates at every corner (section
 aimed for, so extraction may add at most about 190 ohm, and the charge
 row stays listed with its best figure.
 
+The channel was drawn at these sizes as channel_switched (doc/channel.rst,
+section 8), with TG1 kept at 1400 um. benches/ron_channel.sp sweeps the
+channel's schematic in three passes that narrow to steps of 0.002 VDD
+around the peak, and reads 1867.2 ohm at ss_cold, at 0.612 VDD (run
+channel_drawn-ron). The split deck's steps of 0.02 VDD read the narrow
+peak 3 % low, so the schematic's margin is 6.6 % and not 9.5 %. The same
+deck at steps of 0.01 VDD reads 1810.4 ohm at 0.62 VDD, the split deck's
+figure. On one channel every solver finds X within 10 mV of the input at
+an input of 0 at all seven corners, even from a node set to the false
+state, so the false state of section 8 is not the channel's.
+
 11 Record of candidates
 =======================
 

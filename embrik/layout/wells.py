@@ -2,6 +2,7 @@
 # wells.py: devices in switched wells with their rings
 #----------------------------------------------------------------------
 
+import math
 from dataclasses import dataclass, field
 
 from embrik.layout import mos as mos_generator
@@ -191,4 +192,4 @@ def gap(first, second, kit, least):
             for other in theirs:
                 if box is not None and other is not None:
                     needs.append(rule - inside(first, box) - inside(second, other))
-    return snap(max(needs) + kit.grid / 2, kit.grid)
+    return round(math.ceil(max(needs) / kit.grid - 1e-6) * kit.grid, 6)
