@@ -84,10 +84,11 @@ class Drawn:
         self.rings = {}
 
 
-def layout(description):
+def layout(description, draw_switch=None):
+    """A layout holding the T-switch that draw_switch draws, this module's by default."""
     target = db.Layout()
     target.dbu = 0.001
-    draw(target, description, description.name)
+    (draw_switch or draw)(target, description, description.name)
     return target
 
 

@@ -304,7 +304,4 @@ def draw(target, description, name, labels=True):
 
 
 def layout(description):
-    target = db.Layout()
-    target.dbu = 0.001
-    draw(target, description, description.name)
-    return target
+    return tswitch.layout(description, draw)
