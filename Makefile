@@ -66,7 +66,9 @@ checks: cells
 signoff: cells
 	@status=0; for config in $(CONFIGS); do \
 	    echo "== signoff run $$config"; \
+	    start=$$(date +%s); \
 	    signoff run $$config || status=1; \
+	    echo "== signoff run $$config took $$(( $$(date +%s) - start )) s"; \
 	done; exit $$status
 
 check: test checks signoff

@@ -266,3 +266,149 @@ ring from the metal and its labels, and finds each switched p-well in
 its body ring, the n-tap ring at VDD and the p-tap ring at VSS, and each
 switched n-well in its body ring and the p-tap ring at VSS. A body ring
 is never taken as a guard.
+
+8.6 Figures
+-----------
+
+The figures below were taken on commit eb82196 on 2026-12-26, with the
+channel built by ``make cells``. Extracted figures use the netlist with
+wire and contact resistance that signoff extracts from the channel's
+layout. Ron comes from ``signoff run signoff/amux4_sky130.toml``, row
+ron_channel, and every other extracted or schematic figure from
+``signoff sim studies/channel_sizing/channel_drawn_sky130.toml``, with
+``--schematic`` for the schematic. Each table names the run folders under
+build/studies/channel_sizing/runs/.
+
+The ron bench (benches/ron_channel.sp) sweeps the input from 0 to VDD in
+three passes that narrow around the peak, with OUT 10 mV below the
+input, and prints the largest resistance. The schematic figures are from
+run channel_drawn-ron-schematic.
+
+=========  =============  =============  ==========================
+Corner     Schematic      Extracted      Extracted against 2000 ohm
+=========  =============  =============  ==========================
+tt         411.3 ohm      458.4 ohm      met
+ss_cold    1867.2 ohm     1912.5 ohm     met, 4.4 % margin
+ss_hot     505.3 ohm      551.3 ohm      met
+ff_hot     313.2 ohm      362.3 ohm      met
+ff_cold    335.2 ohm      383.5 ohm      met
+sf         421.3 ohm      468.1 ohm      met
+fs         403.5 ohm      450.9 ohm      met
+=========  =============  =============  ==========================
+
+Extraction adds 45 to 49 ohm at every corner, which is the resistance of
+the wiring between the pad node and OUT.
+
+The leakage deck (studies/channel_sizing/benches/leak_channel.sp) holds
+the channel open with OUT at one rail and IN at the other, and prints
+the current into OUT. The table below gives the row's condition, 27 C at
+every corner, from runs channel_drawn-leak27-schematic and
+channel_drawn-leak27-extracted. At 27 C the hot and cold corners of one
+process corner are the same case.
+
+===============  ======================  ======================
+Corner           Schematic, high / low   Extracted, high / low
+===============  ======================  ======================
+tt               9.38 / 1.49 pA          9.40 / 1.49 pA
+ss_cold, ss_hot  5.51 / 0.31 pA          5.47 / 0.31 pA
+ff_hot, ff_cold  16.12 / 6.50 pA         16.15 / 6.59 pA
+sf               22.82 / 1.49 pA         22.86 / 1.49 pA
+fs               4.14 / 1.49 pA          4.16 / 1.50 pA
+===============  ======================  ======================
+
+At each corner's own temperature (runs channel_drawn-leak-schematic and
+channel_drawn-leak-extracted) the channel leaks 578.2 pA with OUT high at
+ff_hot, 85 C, in both netlists, and 223.3 pA at ss_hot. With OUT low the
+extracted channel reads 80.8 pA at ff_hot against 57.1 pA on the
+schematic. Three open channels of amux4 at these figures would miss the
+stretch row leakage_hot (200 pA at 85 C), which is not a binding row.
+
+The charge deck (studies/channel_sizing/benches/qinj_channel.sp) closes
+and opens the channel with ideal ramps in the body order, with IN at 0,
+VDD/2 and VDD, and prints 10 pF times the largest excursion of OUT from
+its level before each edge. The schematic figures are from runs
+channel_drawn-qinj-schematic (tt, ss_cold, ff_hot) and
+channel_drawn-qinj-schematic-rest (the other four), and the extracted
+ones from channel_drawn-qinj-extracted (six corners, read from each
+corner's log because the run was stopped before fs) and
+channel_drawn-qinj-extracted-fs. Each cell gives the closing and the
+opening edge.
+
+=========  ========================  ========================  ========================
+Corner     IN at 0                   IN at VDD/2               IN at VDD
+=========  ========================  ========================  ========================
+Schematic
+---------------------------------------------------------------------------------------
+tt         16.7 / 27.8 fC            15.6 / 30.9 fC            29.0 / 36.6 fC
+ss_cold    18.2 / 18.7 fC            12.9 / 27.9 fC            27.9 / 33.1 fC
+ss_hot     13.1 / 26.5 fC            17.9 / 23.0 fC            33.5 / 37.7 fC
+ff_hot     14.9 / 29.0 fC            13.2 / 29.2 fC            25.4 / 28.2 fC
+ff_cold    21.0 / 26.4 fC            14.1 / 38.6 fC            28.9 / 31.9 fC
+sf         17.0 / 27.5 fC            15.2 / 32.7 fC            27.5 / 38.0 fC
+fs         16.5 / 28.3 fC            17.4 / 27.5 fC            30.6 / 33.6 fC
+Extracted
+---------------------------------------------------------------------------------------
+tt         22.5 / 34.5 fC            50.5 / 52.2 fC            103.8 / 107.4 fC
+ss_cold    24.0 / 24.7 fC            41.7 / 50.8 fC            96.8 / 85.1 fC
+ss_hot     18.6 / 30.7 fC            49.5 / 47.1 fC            100.7 / 101.3 fC
+ff_hot     21.0 / 34.6 fC            53.3 / 51.5 fC            107.9 / 107.4 fC
+ff_cold    28.1 / 30.9 fC            51.3 / 58.8 fC            117.1 / 110.8 fC
+sf         22.6 / 33.3 fC            49.4 / 53.2 fC            105.3 / 108.5 fC
+fs         23.0 / 34.4 fC            51.6 / 50.3 fC            103.7 / 103.6 fC
+=========  ========================  ========================  ========================
+
+The extracted channel injects 64 to 85 fC more than its schematic with
+IN at VDD, 20 to 27 fC more at VDD/2 and 4 to 7 fC more at 0, so the
+added charge follows the input level. Its worst figure is 117.1 fC at
+ff_cold, against 38.6 fC for the schematic at the same corner. It comes
+from 47.5 fF of capacitance between M and OUT in the extraction. When
+the channel opens, M falls from the input level to VSS through the shunt
+while OUT floats, and OUT follows by 47.5 fF / 10 pF of that swing, a
+held step of 94 fC with IN at 1.98 V. The closing edge sees the same
+step in the other direction until TG2 conducts. Two runs at ff_hot with
+IN at VDD, on scratch copies of the configuration that are not kept,
+show the cause. The extraction with capacitance only reads 108.1 fC, as
+with resistance, and OUT in that run steps from 1.9807 V to 1.9722 V
+when M falls (8.5 mV, 85 fC). The schematic with a 47.46 fF capacitor
+added between M and OUT reads 118.1 fC, against 28.2 fC without it.
+
+Of the 47.5 fF, 41.6 fF grows with TG2's width (doubling both TG2
+devices gives 89.1 fF), about 0.165 fF per um of TG2, and the rest is
+the wiring of the channel. The kit's Magic extraction couples each source
+and drain column of TG2, in li and met1 along the whole finger, to the
+diffusion and metal of the other node across the gate. A form of the MOS
+generator that keeps met1 only under each column's via to its strap
+halves the coupling (24.0 fF, 0.074 fF per um of TG2), and spacing the
+M and OUT tracks further apart changes nothing. Even then TG2 at its
+present 252 um gives about 47 fC at VDD, so the charge row cannot be met
+by a faster or better matched line alone. This is design review DR34,
+and the charge row of amux4 stays in signoff/pending with it. These
+generator trials were run on scratch copies and are not in the product.
+
+The extracted charge runs are slow, because the netlist holds 23073
+wiring resistors: about 16 minutes a corner on one core, against 5
+seconds for the schematic and for the extraction with capacitance only.
+
+8.7 Faults
+----------
+
+The faults of the switched channel run in ``signoff run
+signoff/amux4_sky130.toml`` beside those of amux4. On commit eb82196
+all four were caught.
+
+=====================  ==================================================  ==========================================
+Fault                  Change                                              Result
+=====================  ==================================================  ==========================================
+narrow_series_channel  TG1 and TG2 fingers of the channel, NMOS and        ron_channel 4011.6 ohm at ss_cold, against
+                       PMOS, cut from 7.0 to 2.335 um                      2000 ohm
+ring_gap_body          left side of the body ring of TG2's p-well cut      ``make checks`` prints ring check: FAIL
+ring_gap_deep          left side of the n-tap ring over TG2's deep n-well  ``make checks`` prints ring check: FAIL
+                       cut
+ring_gap_outer         left side of the p-tap ring at VSS around TG2's     ``make checks`` prints ring check: FAIL
+                       p-well cut
+=====================  ==================================================  ==========================================
+
+The specification asks narrow_series to fail the ron row. amux4's ron
+row still fails without the fault, because amux4 is attempt 1, so that
+fault catches nothing until amux4 is drawn with this channel, and
+narrow_series_channel holds the channel's own row ron_channel instead.

@@ -646,3 +646,39 @@ found the first to set the charge (channel sizing study, section 7).
 The review estimated the junctions' leakage as 10 fA per 1000 um2 of
 p-well at 27 C and 163 pA per 1000 um2 of deep n-well at 85 C at ff,
 and the candidates' netlists hold no well junctions.
+
+6 Findings of the drawn switched channel
+========================================
+
+Drawing the chosen channel (doc/channel.rst, section 8) and running the
+study's charge deck on its extraction gave one finding on the plan that
+no schematic review could see. It is listed in Table 9.
+
+.. list-table:: Table 9. Finding DR34
+   :header-rows: 1
+   :widths: 6 34 9 29 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - DR34
+     - TG2's source and drain columns couple M to OUT, 47.5 fF in the
+       extracted channel, 0.165 fF per um of TG2 and 5.9 fF of wiring.
+       When the channel opens, M falls from the input level to VSS
+       through the shunt while OUT floats, so OUT keeps a step of
+       47.5 fF times the input level. With ideal matched ramps the
+       extracted channel reads 85 to 117 fC with IN at VDD at every
+       corner (107.9 fC at ff_hot against 28.2 fC on its schematic).
+     - serious
+     - None in this change. Attempt 4 sizes TG2 with the coupling in its
+       schematics (about 0.17 fF per um of TG2 as drawn today, 0.074 fF
+       per um with met1 kept only under each column's via), and draws
+       TG2 for the least coupling between its two nodes. Any order of
+       the lines leaves the step, because M must reach VSS while OUT is
+       open, so TG2's width and drawing set it.
+     - The study's qinj_channel.sp on the extracted channel (runs
+       channel_drawn-qinj-extracted and channel_drawn-qinj-extracted-fs,
+       doc/channel.rst, section 8.6). The charge row of amux4 stays in
+       signoff/pending with it.

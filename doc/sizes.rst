@@ -121,6 +121,21 @@ amux4_odd_grid          13052.7       1357.3       7550 at ss_cold
 The same CI run took 420 s, against 336 s for a clean clone of 73f1496,
 the commit before the size cases, on the same machine.
 
+The two switched-well cases were added later and come from ``signoff run
+signoff/sizes_sky130.toml`` on commit eb82196, run on 2026-12-26, which
+ended SIGNOFF PASS in 78 s while other runs shared the machine. Their
+closed resistance at mid supply is listed as well, because the chosen
+case is the T-switch of the drawn channel.
+
+==========================  ==========  ===========  ================  =======================
+Case                        Area (um2)  Wiring (fF)  Least ratio       Closed resistance (ohm)
+==========================  ==========  ===========  ================  =======================
+tswitch_switched_chosen     10639       2006         1.08e6 at ff_hot  44.0 tt, 105.1 ss_cold,
+                                                                       28.3 ff_hot
+tswitch_switched_narrowest  2798.2      289.6        167800 at ff_hot  8205 tt, 47384 ss_cold,
+                                                                       4380 ff_hot
+==========================  ==========  ===========  ================  =======================
+
 The bench's ratio is compared in tests/test_sizes.py with a stand-in
 switch of 1 kohm closed and 1 Gohm open, for which it must print 1e6, and
 with one that never closes, for which it must print 1.

@@ -429,12 +429,19 @@ The channel was drawn at these sizes as channel_switched (doc/channel.rst,
 section 8), with TG1 kept at 1400 um. benches/ron_channel.sp sweeps the
 channel's schematic in three passes that narrow to steps of 0.002 VDD
 around the peak, and reads 1867.2 ohm at ss_cold, at 0.612 VDD (run
-channel_drawn-ron). The split deck's steps of 0.02 VDD read the narrow
+channel_drawn-ron-schematic). The split deck's steps of 0.02 VDD read the narrow
 peak 3 % low, so the schematic's margin is 6.6 % and not 9.5 %. The same
 deck at steps of 0.01 VDD reads 1810.4 ohm at 0.62 VDD, the split deck's
 figure. On one channel every solver finds X within 10 mV of the input at
 an input of 0 at all seven corners, even from a node set to the false
 state, so the false state of section 8 is not the channel's.
+
+After extraction the channel reads 1912.5 ohm at ss_cold (4.4 % margin)
+and at most 22.9 pA of leakage at 27 C, at sf, close to its schematic.
+Its charge with ideal ramps rises from at most 38.6 fC on the schematic
+(ff_cold) to 107.9 fC at ff_hot with IN at VDD, because TG2's columns couple M to
+OUT by 47.5 fF (doc/channel.rst, section 8.6, and design review DR34).
+Attempt 4 therefore sizes TG2 with that coupling in its schematics.
 
 11 Record of candidates
 =======================

@@ -44,7 +44,7 @@ The folders below hold the project.
 
 ## 4 Status
 
-The amux4, channel and tswitch cells pass DRC, LVS and extraction on SKY130, and their figures are in doc/amux4.rst, doc/channel.rst and doc/tswitch.rst. Every row of the amux4 specification is measured on the extracted block (section 7), and attempt 1 of the sizing study meets the supply and isolation rows. The size cases of the generators and their results are in doc/sizes.rst. The channel sizing study of step 6 (doc/studies/channel_sizing.rst) chose a switched-body channel on schematics, which stays inside the ron, leakage and supply limits there and misses charge, and its description is cells/sky130/amux4_switched.yaml. That channel is drawn as channel_switched, with its wells, body switches and rings (doc/channel.rst, section 8), and its extracted ron is held to the ron limit in the amux4 sign-off run. `make checks` runs the project's dummy and ring checks on every built cell. The ring check reads the net of every ring, so a switched well's body ring never counts as its guard. Every row of the specification that is not met or not built yet stands in signoff/pending with its reason, and doc/design_review.rst lists the faults found in the plan and what covers them.
+The amux4, channel and tswitch cells pass DRC, LVS and extraction on SKY130, and their figures are in doc/amux4.rst, doc/channel.rst and doc/tswitch.rst. Every row of the amux4 specification is measured on the extracted block (section 7), and attempt 1 of the sizing study meets the supply and isolation rows. The size cases of the generators and their results are in doc/sizes.rst. The channel sizing study of step 6 (doc/studies/channel_sizing.rst) chose a switched-body channel on schematics, which stays inside the ron, leakage and supply limits there and misses charge, and its description is cells/sky130/amux4_switched.yaml. That channel is drawn as channel_switched, with its wells, body switches and rings (doc/channel.rst, section 8), and its extracted ron is held to the ron limit in the amux4 sign-off run. On its extraction the channel keeps its schematic's ron within 50 ohm and its leakage at 27 C within 0.1 pA, and its charge rises to about 100 fC with the input at VDD, because TG2 couples M to OUT (design review DR34). `make checks` runs the project's dummy and ring checks on every built cell. The ring check reads the net of every ring, so a switched well's body ring never counts as its guard. Every row of the specification that is not met or not built yet stands in signoff/pending with its reason, and doc/design_review.rst lists the faults found in the plan and what covers them.
 
 ## 5 Cell descriptions
 
@@ -95,4 +95,4 @@ CI runs qinj.sp over the first 10 of its 24 slots (EN rising and falling at addr
 
 ## 8 Channel sizing study
 
-The channel of amux4 is sized on schematics before it is drawn (doc/studies/channel_sizing.rst). Each candidate is a description in studies/channel_sizing/candidates/ of the amux4_switched builder, named amux4 so that the benches take it unchanged, and is built into its own folder. studies/channel_sizing/channel_sky130.toml holds the candidates as schematic-only cells with the locked corners and rows, and `make study-channel CANDIDATE=NAME` runs the benches on the candidate's schematic with `signoff sim --schematic`. The variables CORNERS, BENCHES, JOBS and TAG choose what is run and where the results go (build/studies/channel_sizing/runs/). The study's copy of qinj.sp reads the four body lines of each channel as well and has 8 us slots, SLOTS sets how many of its 24 edges are read, FORM=sizing reads ron and ac on channel 0 alone, and SWEEP=down runs the ron and ac sweeps from VDD to 0. The study's own decks in studies/channel_sizing/benches/ split Ron into its parts (split.sp), read the settling of the switched wells (wells.sp) and time the TG2 lines (edges.sp), each with stand-in tests in tests/. Each run of a candidate's schematic holds about 2.4 GB, so JOBS must leave memory for every run at once. studies/channel_sizing/channel_drawn_sky130.toml runs the drawn channel alone, with ron_channel.sp and the study's one-channel leakage and charge decks (studies/channel_sizing/benches/leak_channel.sp and qinj_channel.sp, lines driven by ideal ramps), through `signoff sim`, on its schematic with `--schematic` or on its extraction without. None of this runs in CI.
+The channel of amux4 is sized on schematics before it is drawn (doc/studies/channel_sizing.rst). Each candidate is a description in studies/channel_sizing/candidates/ of the amux4_switched builder, named amux4 so that the benches take it unchanged, and is built into its own folder. studies/channel_sizing/channel_sky130.toml holds the candidates as schematic-only cells with the locked corners and rows, and `make study-channel CANDIDATE=NAME` runs the benches on the candidate's schematic with `signoff sim --schematic`. The variables CORNERS, BENCHES, JOBS and TAG choose what is run and where the results go (build/studies/channel_sizing/runs/). The study's copy of qinj.sp reads the four body lines of each channel as well and has 8 us slots, SLOTS sets how many of its 24 edges are read, FORM=sizing reads ron and ac on channel 0 alone, and SWEEP=down runs the ron and ac sweeps from VDD to 0. The study's own decks in studies/channel_sizing/benches/ split Ron into its parts (split.sp), read the settling of the switched wells (wells.sp) and time the TG2 lines (edges.sp), each with stand-in tests in tests/. Each run of a candidate's schematic holds about 2.4 GB, so JOBS must leave memory for every run at once. studies/channel_sizing/channel_drawn_sky130.toml runs the drawn channel alone, with ron_channel.sp and the study's one-channel leakage and charge decks (studies/channel_sizing/benches/leak_channel.sp and qinj_channel.sp, lines driven by ideal ramps), through `signoff sim`, on its schematic with `--schematic` or on its extraction without. The charge deck takes about 16 minutes a corner on one core on the extraction, because of its 23073 wiring resistors, and seconds on the schematic. None of this runs in CI.
