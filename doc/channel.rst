@@ -374,16 +374,17 @@ added between M and OUT reads 118.1 fC, against 28.2 fC without it.
 
 Of the 47.5 fF, 41.6 fF grows with TG2's width (doubling both TG2
 devices gives 89.1 fF), about 0.165 fF per um of TG2, and the rest is
-the wiring of the channel. The kit's Magic extraction couples each source
-and drain column of TG2, in li and met1 along the whole finger, to the
-diffusion and metal of the other node across the gate. A form of the MOS
-generator that keeps met1 only under each column's via to its strap
-halves the coupling (24.0 fF, 0.074 fF per um of TG2), and spacing the
-M and OUT tracks further apart changes nothing. Even then TG2 at its
+the wiring of the channel. The kit's Magic extraction couples each
+source and drain column of TG2, in li and met1 along the whole finger,
+to the diffusion and metal of the other node across the gate. A form of
+the MOS generator that keeps met1 only under each column's via to its
+strap halves the coupling (24.0 fF, 0.074 fF per um of TG2), and spacing
+the M and OUT tracks further apart changes nothing. Even then TG2 at its
 present 252 um gives about 47 fC at VDD, so the charge row cannot be met
-by a faster or better matched line alone. This is design review DR34,
-and the charge row of amux4 stays in signoff/pending with it. These
-generator trials were run on scratch copies and are not in the product.
+by a faster or better matched line alone, nor by a narrower TG2 at the
+ron limit. This is design review DR34, and the charge row of amux4 stays
+in signoff/pending with it. These generator trials were run on scratch
+copies and are not in the product.
 
 The extracted charge runs are slow, because the netlist holds 23073
 wiring resistors: about 16 minutes a corner on one core, against 5

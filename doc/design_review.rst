@@ -672,12 +672,18 @@ no schematic review could see. It is listed in Table 9.
        extracted channel reads 85 to 117 fC with IN at VDD at every
        corner (107.9 fC at ff_hot against 28.2 fC on its schematic).
      - serious
-     - None in this change. Attempt 4 sizes TG2 with the coupling in its
-       schematics (about 0.17 fF per um of TG2 as drawn today, 0.074 fF
-       per um with met1 kept only under each column's via), and draws
-       TG2 for the least coupling between its two nodes. Any order of
-       the lines leaves the step, because M must reach VSS while OUT is
-       open, so TG2's width and drawing set it.
+     - None in this change. Any order of the lines leaves the step,
+       because M must reach VSS while OUT is open, so TG2's width and
+       drawing set it. With 40 fC allowed for 20 % margin and about
+       25 fC from the lines at best (shared/studies/channel_sky130,
+       section 9), the coupling may be about 7.6 fF, of which the
+       wiring takes 5.9 fF today. Even at 0.074 fF per um (met1 kept
+       only under each column's via) TG2 would then be about 23 um,
+       against 252 um for the ron row. Attempt 4 therefore needs a
+       node beside OUT that does not move when the channel opens, such
+       as the guard of the SG13G2 channel (architecture, section 3.4),
+       or another change of topology. That is a change of the plan and
+       gets the plan's review before attempt 4 is sized.
      - The study's qinj_channel.sp on the extracted channel (runs
        channel_drawn-qinj-extracted and channel_drawn-qinj-extracted-fs,
        doc/channel.rst, section 8.6). The charge row of amux4 stays in
