@@ -9,7 +9,7 @@ CELLS   := $(wildcard cells/*/*.yaml)
 SIZES   := $(wildcard tests/cases/sizes/*.yaml)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup cells size-bench test checks signoff check characterise plots studies study-benches study-channel clean
+.PHONY: all setup cells size-bench test checks signoff check characterise plots studies study-benches study-channel study-lines clean
 
 all: cells
 
@@ -74,16 +74,16 @@ signoff: cells
 check: test checks signoff
 
 # Full sweeps of the amux4 benches, which CI runs in a short form: every
-# tenth of VDD in ac.sp and all 24 slots in qinj.sp
+# tenth of VDD in ac.sp and all 27 slots in qinj.sp
 FULL := build/characterise/benches
 
 characterise: cells
 	rm -rf $(FULL) && mkdir -p $(FULL)
 	cp benches/*.sp $(FULL)/
 	sed -i 's/^set levels = ( 0 0.5 1 )$$/set levels = ( 0 0.1 0.2 0.3 0.4 0.5 0.6 0.7 0.8 0.9 1 )/' $(FULL)/ac.sp
-	sed -i 's/^set slots = 10$$/set slots = 24/' $(FULL)/qinj.sp
+	sed -i 's/^set slots = 10$$/set slots = 27/' $(FULL)/qinj.sp
 	grep -q '^set levels = ( 0 0.1 ' $(FULL)/ac.sp
-	grep -q '^set slots = 24$$' $(FULL)/qinj.sp
+	grep -q '^set slots = 27$$' $(FULL)/qinj.sp
 	signoff run signoff/amux4_sky130.toml --only spec -D decks=$(FULL) --out build/characterise/amux4_sky130
 
 # Decks behind the design review figures, run outside CI
@@ -98,6 +98,7 @@ CANDIDATE ?= a3_feasibility
 CORNERS   ?= tt,ss_cold,ss_hot,ff_hot,ff_cold,sf,fs
 BENCHES   ?= ron seq leak supply qinj ac ronmm
 SLOTS     ?= 10
+SLOT_US   ?= 8
 JOBS      ?= 2
 TAG       ?= all
 AT        ?=
@@ -113,7 +114,7 @@ FORM      ?= full
 # these schematics every solver can land on a false state at an input of
 # 0 when a sweep starts there.
 SWEEP     ?= up
-DECKS     := $(STUDY)/benches-$(FORM)-$(SLOTS)-$(SWEEP)
+DECKS     := $(STUDY)/benches-$(FORM)-$(SLOTS)-$(SWEEP)-$(SLOT_US)us
 FRESH     := $(DECKS).$(shell mktemp -u XXXXXXXX | tr -dc A-Za-z0-9)
 
 study-benches:
@@ -121,11 +122,14 @@ study-benches:
 	cp benches/*.sp $(FRESH)/
 	sed -i 's/^set lines = ( sh_0 .* )$$/set lines = ( $(LINES) )/' $(FRESH)/qinj.sp
 	sed -i 's/^set slots = 10$$/set slots = $(SLOTS)/' $(FRESH)/qinj.sp
-	sed -i 's/^\.param slot = 1\.25u$$/.param slot = 8u/; s/^set slot = 1\.25e-6$$/set slot = 8e-6/' $(FRESH)/qinj.sp
+	sed -i 's/^\.param slot = 1\.25u$$/.param slot = $(SLOT_US)u/; s/^set slot = 1\.25e-6$$/set slot = $(SLOT_US)e-6/' $(FRESH)/qinj.sp
 	grep -q '^set lines = ( sh_0 shb_0 t1_0 t1b_0 t2_0 t2b_0 brb_0 ' $(FRESH)/qinj.sp
 	grep -q '^set slots = $(SLOTS)$$' $(FRESH)/qinj.sp
-	grep -q '^\.param slot = 8u$$' $(FRESH)/qinj.sp
-	grep -q '^set slot = 8e-6$$' $(FRESH)/qinj.sp
+	grep -q '^\.param slot = $(SLOT_US)u$$' $(FRESH)/qinj.sp
+	grep -q '^set slot = $(SLOT_US)e-6$$' $(FRESH)/qinj.sp
+	sed -i 's/^\.param during = 14n$$/.param during = 1.5u/; s/^\.param pulse  = 10n$$/.param pulse  = 2u/' $(FRESH)/qinj.sp
+	grep -q '^\.param during = 1\.5u$$' $(FRESH)/qinj.sp
+	grep -q '^\.param pulse  = 2u$$' $(FRESH)/qinj.sp
 	sed -i 's/^    foreach solver 1 2 3 4$$/    foreach solver 3 1 2 4/' $(FRESH)/qinj.sp
 	grep -q '^    foreach solver 3 1 2 4$$' $(FRESH)/qinj.sp
 	if [ "$(SWEEP)" = down ]; then \
@@ -145,6 +149,29 @@ study-channel: setup study-benches
 	$(PY) -m embrik build --out $(STUDY)/$(CANDIDATE) studies/channel_sizing/candidates/$(CANDIDATE).yaml
 	signoff sim studies/channel_sizing/channel_sky130.toml $(BENCHES) --schematic --corner $(CORNERS) -j $(JOBS) $(if $(AT),--at $(AT)) \
 	    -D candidate=$(CANDIDATE) -D decks=$(DECKS) --out $(STUDY)/runs/$(CANDIDATE)-$(TAG)
+
+# One switched channel with attempt 4's lines, on the drawn channel's
+# schematic with the dummies' gates moved to ports T2D and T2BD. SET
+# takes parameter changes of the decks as NAME=VALUE pairs.
+LINES_DIR    := $(STUDY)/lines
+LINE_BENCHES ?= lines_fixed lines_paired
+SET          ?=
+
+study-lines: cells
+	rm -rf $(LINES_DIR)/channel_switched $(LINES_DIR)/benches
+	mkdir -p $(LINES_DIR)/channel_switched $(LINES_DIR)/benches
+	sed -e 's/^\(\.subckt channel_switched\(_tswitch\)\{0,1\} .*\) VDD VSS$$/\1 T2D T2BD VDD VSS/' \
+	    -e '/^Xdummy_n_f/s/ T2B / T2BD /' -e '/^Xdummy_p_f/s/ T2 / T2D /' \
+	    -e 's/^\(Xts .*\) VDD VSS channel_switched_tswitch$$/\1 T2D T2BD VDD VSS channel_switched_tswitch/' \
+	    build/sky130/channel_switched/channel_switched.spice > $(LINES_DIR)/channel_switched/channel_switched.spice
+	grep -q '^Xts .* T2D T2BD VDD VSS channel_switched_tswitch$$' $(LINES_DIR)/channel_switched/channel_switched.spice
+	cp studies/channel_sizing/benches/lines_*.sp $(LINES_DIR)/benches/
+	for pair in $(SET); do \
+	    name=$${pair%%=*}; value=$${pair#*=}; \
+	    sed -i "s/^\.param $$name \( *\)= .*/.param $$name \1= $$value/" $(LINES_DIR)/benches/lines_*.sp; \
+	done
+	signoff sim studies/channel_sizing/lines_sky130.toml $(LINE_BENCHES) --schematic --corner $(CORNERS) -j $(JOBS) \
+	    -D decks=$(LINES_DIR)/benches --out $(STUDY)/runs/lines-$(TAG)
 
 clean:
 	rm -rf build

@@ -3,19 +3,29 @@
 * One select line toggles in each slot, along a walk that takes every
 * edge of S0, S1 and EN from every state: the eight address changes
 * with EN high, the eight with EN low, and EN rising and falling at each
-* address. All inputs sit at one level from ideal sources, and the walk
-* is run at 0, VDD/2 and VDD.
+* address. Three slots follow the walk: EN high at address 0 for less
+* than the closing sequence, EN rising again to close channel 0, and S0
+* high with EN high until the new channel's TG2 is mid-ramp. All inputs
+* sit at one level from ideal sources, and the walk is run at 0, VDD/2
+* and VDD.
 *
 * The charge of an edge is 10 pF times the largest excursion of OUT, of
 * either sign, from its level at the edge, until 1 us after the last
 * sequencer line has crossed VDD/2. OUT is precharged to the input
-* before every edge that closes a channel from EN low.
+* before every edge that closes a channel from EN low. The lowest and
+* highest voltage of the four channel middles (M) in the same window
+* are printed beside the charge.
 *----------------------------------------------------------------------
 
 .param vdd  = 1.8
 .param slot = 1.25u
 .param lead = 100n
 .param edge = 1n
+
+* S0 high time in slot 27, seconds, mid-ramp of the new TG2 at tt
+.param during = 14n
+* EN high time in slot 25, seconds, between TG1 and TG2 closing at tt
+.param pulse  = 10n
 
 Xdut in0 in1 in2 in3 out s0 s1 en vdd vss amux4
 
@@ -41,7 +51,9 @@ Vcharge charge 0 PWL(
 + 0                  1  {50n}              1  {50n+edge}         0
 + {11*slot}          0  {11*slot+edge}     1  {11*slot+50n}      1  {11*slot+50n+edge} 0
 + {14*slot}          0  {14*slot+edge}     1  {14*slot+50n}      1  {14*slot+50n+edge} 0
-+ {17*slot}          0  {17*slot+edge}     1  {17*slot+50n}      1  {17*slot+50n+edge} 0 )
++ {17*slot}          0  {17*slot+edge}     1  {17*slot+50n}      1  {17*slot+50n+edge} 0
++ {24*slot}          0  {24*slot+edge}     1  {24*slot+50n}      1  {24*slot+50n+edge} 0
++ {25*slot}          0  {25*slot+edge}     1  {25*slot+50n}      1  {25*slot+50n+edge} 0 )
 
 * select lines, one edge a slot
 Ven    en   0 PWL(
@@ -53,7 +65,10 @@ Ven    en   0 PWL(
 + {14*slot+lead}     0  {14*slot+lead+edge} {vdd}
 + {15*slot+lead} {vdd}  {15*slot+lead+edge} 0
 + {17*slot+lead}     0  {17*slot+lead+edge} {vdd}
-+ {18*slot+lead} {vdd}  {18*slot+lead+edge} 0 )
++ {18*slot+lead} {vdd}  {18*slot+lead+edge} 0
++ {24*slot+lead}     0  {24*slot+lead+edge} {vdd}
++ {24*slot+lead+pulse} {vdd} {24*slot+lead+pulse+edge} 0
++ {25*slot+lead}     0  {25*slot+lead+edge} {vdd} )
 Vs0    s0   0 PWL(
 + 0                  0
 + {1*slot+lead}      0  {1*slot+lead+edge}  {vdd}
@@ -63,7 +78,9 @@ Vs0    s0   0 PWL(
 + {10*slot+lead}     0  {10*slot+lead+edge} {vdd}
 + {16*slot+lead} {vdd}  {16*slot+lead+edge} 0
 + {21*slot+lead}     0  {21*slot+lead+edge} {vdd}
-+ {23*slot+lead} {vdd}  {23*slot+lead+edge} 0 )
++ {23*slot+lead} {vdd}  {23*slot+lead+edge} 0
++ {26*slot+lead}     0  {26*slot+lead+edge} {vdd}
++ {26*slot+lead+during} {vdd} {26*slot+lead+during+edge} 0 )
 Vs1    s1   0 PWL(
 + 0                  0
 + {2*slot+lead}      0  {2*slot+lead+edge}  {vdd}
@@ -81,6 +98,7 @@ set lines = ( sh_0 shb_0 t1_0 t1b_0 t2_0 t2b_0 sh_1 shb_1 t1_1 t1b_1 t2_1 t2b_1 
 
 save v(out) v(vdd) v(in0) v(in1) v(in2) v(in3)
 + v(xdut.x0) v(xdut.x1) v(xdut.x2) v(xdut.x3)
++ v(xdut.m0) v(xdut.m1) v(xdut.m2) v(xdut.m3)
 foreach line $lines
     save v(xdut.{$line})
 end
@@ -91,13 +109,13 @@ set lead = 100e-9
 set window = 1e-6
 
 * CI runs the first ten slots: EN rising and falling at address 0 and
-* the eight address changes with EN high. make characterise runs all 24.
+* the eight address changes with EN high. make characterise runs all 27.
 set slots = 10
 let stop = $slots * $slot + $lead
 set stop = $&stop
 
 * edge of each slot: select line, direction, address before, EN before
-set edges = ( en_rise_from0 s0_rise_from0_en1 s1_rise_from1_en1 s0_fall_from3_en1 s1_fall_from2_en1 s1_rise_from0_en1 s0_rise_from2_en1 s1_fall_from3_en1 s0_fall_from1_en1 en_fall_from0 s0_rise_from0_en0 en_rise_from1 en_fall_from1 s1_rise_from1_en0 en_rise_from3 en_fall_from3 s0_fall_from3_en0 en_rise_from2 en_fall_from2 s1_fall_from2_en0 s1_rise_from0_en0 s0_rise_from2_en0 s1_fall_from3_en0 s0_fall_from1_en0 )
+set edges = ( en_rise_from0 s0_rise_from0_en1 s1_rise_from1_en1 s0_fall_from3_en1 s1_fall_from2_en1 s1_rise_from0_en1 s0_rise_from2_en1 s1_fall_from3_en1 s0_fall_from1_en1 en_fall_from0 s0_rise_from0_en0 en_rise_from1 en_fall_from1 s1_rise_from1_en0 en_rise_from3 en_fall_from3 s0_fall_from3_en0 en_rise_from2 en_fall_from2 s1_fall_from2_en0 s1_rise_from0_en0 s0_rise_from2_en0 s1_fall_from3_en0 s0_fall_from1_en0 en_pulse_from0 en_rise_from0_after_pulse s0_pulse_from0_en1 )
 
 set worst = 0
 set fits = 1
@@ -147,7 +165,7 @@ foreach percent 0 50 100
                 let drift = 1e30
                 let drift = abs(v(xdut.x0) - v(in0)) + abs(v(xdut.x1) - v(in1)) + abs(v(xdut.x2) - v(in2)) + abs(v(xdut.x3) - v(in3))
                 let runaway = 0
-                foreach count 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24
+                foreach count 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27
                     if $count le $slots
                         let settle_time = $count * $slot
                         meas tran settled_drift find drift at=$&settle_time
@@ -173,6 +191,16 @@ foreach percent 0 50 100
     if $solved eq 0
         echo "error: no solver kept the resistors in range"
         quit 1
+    end
+
+    * M nodes present
+    foreach node m0 m1 m2 m3
+        let points = 0
+        let points = length(v(xdut.{$node}))
+        if points eq 0
+            echo "error: amux4 has no node $node"
+            quit 1
+        end
     end
 
     let half = v(vdd)[0] / 2
@@ -209,6 +237,26 @@ foreach percent 0 50 100
             if $charge gt $worst
                 set worst = $charge
             end
+
+            * M extremes over the same window
+            let span = (time ge start) * (time le closing)
+            let low = 1e3
+            let high = -1e3
+            foreach node m0 m1 m2 m3
+                let trace = v(xdut.{$node})
+                let lowest = vecmin(trace * span + 1e3 * (1 - span))
+                let highest = vecmax(trace * span - 1e3 * (1 - span))
+                if lowest lt low
+                    let low = lowest
+                end
+                if highest gt high
+                    let high = highest
+                end
+            end
+            set low = $&low
+            set high = $&high
+            echo "m_low_{$name}_level{$percent}_v = $low"
+            echo "m_high_{$name}_level{$percent}_v = $high"
         end
         let index = $index + 1
         set index = $&index

@@ -196,6 +196,10 @@ ac         7 corners       85 s        bandwidth at 0, VDD/2, VDD and the Ron pe
 ronmm      30 samples      6 s         full
 =========  ==============  ==========  ===============================================
 
+The walk of qinj.sp has since grown to 27 slots, with an EN pulse shorter
+than the closing sequence and an address change that returns while the
+new channel's TG2 lines move, and CI still reads the first 10.
+
 ``make characterise`` on the tree of commit da4ea9a ran both benches in
 full at every corner. The full walk of qinj read 964 fC at ff_hot, on EN
 falling from address 1, against 961 fC in the CI form, and the same figure

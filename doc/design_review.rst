@@ -11,14 +11,17 @@ architecture) and what became of it. The plan's review before design work
 found eleven faults, DR1 to DR11 of the design review of the plan, and the
 plan was fixed as stated there. A second review of the plan raised three
 more cases, two of which were run as short schematic decks on SKY130.
-Three later reviews found DR12 to DR16 in the revised plan, DR17 to DR21
-in the SG13G2 guard with tracking off-gates, and DR22 to DR26 in the
-SKY130 switched-body sequencer of step 6. The project stands at step 6
-of the architecture, section 8. The tswitch, channel and amux4 cells are
-drawn and pass DRC, LVS and extraction in the sign-off runs, with the size
-cases of step 4, every bench of step 5 runs on the extracted amux4, and
-the switched-body channel of step 6 is a schematic.
-Most rows therefore name the later step that will cover them.
+Later reviews found DR12 to DR16 in the revised plan, DR17 to DR21 in the
+SG13G2 guard with tracking off-gates, DR22 to DR26 in the SKY130
+switched-body sequencer of step 6 and DR27 to DR33 in its matched TG2
+lines, the drawn switched channel gave DR34, and attempt 4's lines DR35 to
+DR39. The project stands at step 7 of the architecture, section 8. The
+tswitch, channel and amux4 cells of attempt 1 are drawn and pass DRC, LVS
+and extraction in the sign-off runs, with the size cases of step 4, and
+every bench of step 5 runs on the extracted amux4. The switched-body
+channel chosen in step 6 is drawn alone as channel_switched, and amux4
+with switched bodies is still a schematic. Most rows therefore name the
+later step that will cover them.
 
 1 Findings of the plan's review
 ===============================
@@ -647,14 +650,154 @@ The review estimated the junctions' leakage as 10 fA per 1000 um2 of
 p-well at 27 C and 163 pA per 1000 um2 of deep n-well at 85 C at ff,
 and the candidates' netlists hold no well junctions.
 
-6 Findings of the drawn switched channel
+6 Review of the matched TG2 lines
+=================================
+
+The channel sizing study found that T2 and T2B, driven by long-length
+drivers, move at unequal rates over corners (channel sizing study,
+section 7). The plan now asks for current-starved TG2 line drivers whose
+limiters are mirrored from one reference (architecture, sections 1.1,
+3.3, 3.4 and 3.7). One reviewer with no part in that change read the
+request and the revised plan, read the feasibility results, and ran two
+short decks of its own on the feasibility channel. The first deck reads
+the charge that each TG2 line takes over a swing. The second runs the
+open edge with ideal ramps or ideal current-limited lines, and it
+reproduced the feasibility figures of 38.0 fC at ff_hot with the input
+at 0 and 28.0 fC at ss_cold with the input at VDD. No limit was eased.
+The review did not check the mismatch of the mirrors themselves, which
+is smaller than the effect of DR27, closing edges with current-limited
+lines, the bias node shared between channels, or SG13G2 by deck. The
+findings below are restated from the design review of the plan,
+section 5.
+
+The findings and what covers them are listed in Table 9.
+
+.. list-table:: Table 9. Findings DR27 to DR33
+   :header-rows: 1
+   :widths: 6 34 9 29 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - DR27
+     - ff_hot. A full swing takes 530 fC on T2 and 366 fC on T2B with the
+       input at 0, 334 and 361 fC at VDD/2, and 325 and 629 fC at VDD.
+       The gate load of a current-starved line changes with the input, so
+       the ratio of the two lines' rates moves by 2.8 times over the input
+       range. Current-limited lines set for equal swings at VDD/2 at each
+       corner read 88.2 fC at ff_hot with the input at 0, 65.9 fC at
+       ff_hot with the input at VDD and 74.5 fC at ss_cold with the input
+       at VDD, against 38.0 and 28.0 fC with ideal ramps.
+     - serious
+     - The rates must match along the whole ramp at every input level,
+       so a line's rate must not depend on its gate load. Either a fixed
+       capacitor sets the rate (the line follows a reference current into
+       a MIM capacitor, or the capacitor dominates the line's load), or
+       each TG2 device and its dummy of the same type get lines of their
+       own, which keeps the load ratio of each pair at every input level
+       (architecture, sections 1.1 and 3.3). The feasibility study of the
+       SKY130 channel, section 9, reads 48.6 fC (ff_hot, input at 0) and
+       77.4 fC (ss_cold, input at VDD) with current-limited lines on their
+       gate loads alone, and at most 25.8 fC with a fixed 1.2 pF on each
+       line and slow TG1 lines.
+     - Not yet covered. The qinj bench with the real drivers of the
+       attempt 4 lines at inputs 0, VDD/2 and VDD, at every corner and
+       over 30 samples, on the schematic before it is drawn.
+   * - DR28
+     - ff_hot, input at VDD. A replica of 1.5 times T2B's load at VDD/2
+       reports the line done with T2B still at 0.90 V, where TG2's PMOS
+       has 1.08 V of gate drive left. Opening TG1 and closing the shunt at
+       that point pulled OUT down by 1.93 V (19 pC). One inverter
+       threshold cannot sense both fully on and idle, and a ramp that
+       reverses halfway returns with no margin against its replica.
+     - serious
+     - Each replica is sized for the largest load of its line over input
+       level and corner. Fully on and idle are sensed apart, each with a
+       threshold for its own direction, and a ramp once started runs to
+       its end before it reverses (architecture, section 1.1).
+     - Not yet covered. Cases in the seq and qinj benches with an address
+       change during a TG2 ramp and with an EN pulse shorter than the
+       closing sequence.
+   * - DR29
+     - ff_hot, input at 0, matched ideal TG2 ramps of 300 ns. With TG1
+       held closed the open edge reads 7.5 fC. When TG1 opens on a 2 ns
+       edge, M falls to -0.32 V for about 10 ns before the shunt closes,
+       and TG2's NMOS conducts with its gate at 0 V. OUT then falls by
+       4.5 mV (45 fC), so TG1's edge sets most of the open-edge charge.
+     - serious
+     - TG1's lines ramp slowly against the time constant of the source at
+       M, so TG1's charge returns to the source while TG1 still conducts.
+       The qinj bench prints the extreme level of M and the share of the
+       TG1 edge (architecture, sections 1.1 and 3.3). The feasibility
+       study of the SKY130 channel, section 8, reads 8.2 fC at ff_hot with
+       the input at 0 when TG1 ramps over 300 ns, against 39.5 fC on a
+       2 ns edge.
+     - Not yet covered. The qinj bench on the schematic at inputs 0 and
+       VDD at ff_hot, with the extreme level of M printed.
+   * - DR30
+     - Power-up with EN high, or a slow reference. TG1 closes and the
+       shunt opens while every TG2 gate floats, so a TG2 that is partly
+       on ties the selected input to the grounded M nodes of the other
+       channels. DC benches solve the lines to whatever state the
+       reference takes. At ss_cold a line held only through its limiter
+       (about 40 uS) was pulled from 1.62 to 1.38 V by TG1's opening edge.
+     - serious
+     - A static keeper clamps each TG2 line and its replica to the end
+       rail once it is reached, and holds every line at its off rail
+       while EN is low and during power-on. The reference has a DC
+       start-up (architecture, section 1.1).
+     - Not yet covered. A power-up bench (a VDD ramp with EN high and
+       with EN low) that records when the reference and every TG2 line
+       settle, and the leak and supply benches with the real reference.
+   * - DR31
+     - The switched schematic ran 1.6 us of transient in about 35 s on one
+       core, about 22 s per simulated us. 24 edges at three levels take
+       about 41 us, or 15 core-minutes a run. 21 corner runs and 90 sample
+       runs then take about 1665 core-minutes (3.5 hours on 8 cores), and
+       the extracted netlist is larger.
+     - serious
+     - The time and memory of the qinj run are measured on the attempt 4
+       schematic before it is drawn and entered in the architecture,
+       section 3.7. CPU time is cut with no edge, level, corner or sample
+       dropped from ``make characterise``. ngspice chooses its own step
+       between edges (checked once against a 1 ns run), each edge runs on
+       its own from the DC state before it, and the sequence is shortened
+       where the charge allows. CI reads every corner at every level and
+       the 30 samples at the worst edge and level found at the corners,
+       and lists what only ``make characterise`` reads. If that does not
+       fit, the design changes and the row stays.
+     - Not yet covered. The time and memory of each run are to be
+       recorded in the channel sizing study.
+   * - DR32
+     - ff_hot. A 300 ns ramp needs 1.1 to 2.1 uA in a limiter. With mirror
+       ratios near one the bias chain draws about 2.3 uA static, against
+       the supply row of 1000 nA.
+     - minor
+     - The mirrors step the reference up by about 25 to 35 times, and the
+       supply budget carries a line for the reference's static current at
+       each corner (architecture, section 3.5).
+     - Not yet covered. The supply bench with the real reference at every
+       corner.
+   * - DR33
+     - SG13G2. Attempt 3 has no antiphase dummies and reads at most
+       29.7 fC, and a bias path for matched lines would spend supply that
+       has no margin.
+     - minor
+     - The matched-line rule applies only to channels with antiphase
+       dummies (architecture, section 1.1).
+     - None needed, because SG13G2's attempt 3 has no antiphase dummies,
+       so the rule does not apply to it.
+
+7 Findings of the drawn switched channel
 ========================================
 
 Drawing the chosen channel (doc/channel.rst, section 8) and running the
 study's charge deck on its extraction gave one finding on the plan that
-no schematic review could see. It is listed in Table 9.
+no schematic review could see. It is listed in Table 10.
 
-.. list-table:: Table 9. Finding DR34
+.. list-table:: Table 10. Finding DR34
    :header-rows: 1
    :widths: 6 34 9 29 22
 
@@ -675,8 +818,8 @@ no schematic review could see. It is listed in Table 9.
      - None in this change. Any order of the lines leaves the step,
        because M must reach VSS while OUT is open, so TG2's width and
        drawing set it. With 40 fC allowed for 20 % margin and about
-       25 fC from the lines at best (shared/studies/channel_sky130,
-       section 9), the coupling may be about 7.6 fF, of which the
+       25 fC from the lines at best (the feasibility study of the
+       SKY130 channel, section 9), the coupling may be about 7.6 fF, of which the
        wiring takes 5.9 fF today. Even at 0.074 fF per um (met1 kept
        only under each column's via) TG2 would then be about 23 um,
        against 252 um for the ron row. Attempt 4 therefore needs a
@@ -688,3 +831,92 @@ no schematic review could see. It is listed in Table 9.
        channel_drawn-qinj-extracted and channel_drawn-qinj-extracted-fs,
        doc/channel.rst, section 8.6). The charge row of amux4 stays in
        signoff/pending with it.
+
+8 Review of attempt 4's lines
+=============================
+
+Attempt 4 drives TG1 and TG2 through resistors into fixed capacitors,
+senses each RC stage on a slower RC replica and latches every stage's
+request (channel sizing study, section 12). One reviewer with no part in
+it received the request, the plan and a one-page description of the
+lines, and ran short decks of one line, its replica and an ideal sense at
+tt, ss_cold, ff_hot and the two crossings. It did not simulate the
+latch, the gates, the shunt and body stages, a channel or amux4, the
+extraction, or SG13G2. Its five findings are listed in Table 11.
+
+.. list-table:: Table 11. Findings DR35 to DR39
+   :header-rows: 1
+   :widths: 6 34 9 29 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - DR35
+     - The senses read the replica's level alone. While a line rises,
+       its replica still reads "idle" with the line 84 to 99.9 % on,
+       for 0.47 us (ff_hot) to 0.74 us (ss_cold) after the request. An
+       EN drop in that window reverses TG2 from about 90 %, and TG1,
+       which sees TG2 idle, is released with it. While a line falls, its
+       replica still reads "fully on" with the line within 1 to 4 % of
+       its off rail, so EN returning there reverses TG1 and requests TG2
+       at once.
+     - serious
+     - Each stage counts as fully on only while its latch holds it on
+       and the replica reads fully on, and as idle only while its latch
+       holds it off and the replica reads idle. The latch takes a new
+       request only at the end that it holds.
+     - tests/test_amux4_switched.py, test_rc_ramp_runs_to_its_end
+       (TG2 finishes its ramp and TG1 falls after it) and
+       test_rc_stage_back_on_waits_for_its_replica, both at switch
+       level. No analog run of an interrupted edge yet.
+   * - DR36
+     - The slow replicas make the sequence long. The two RC stages take
+       2.2 us at tt and 2.9 us at ss_cold to close and 3.3 and 4.2 us
+       to open, and an address edge about 8 to 11 us with the body
+       stages, against about 3 us in the plan, so the charge bench's
+       simulated time grows about three times (DR31).
+     - serious
+     - None in this change. The study's qinj runs of a4_lines use 12 us
+       slots. A replica about twice the line's time constant with a
+       sense near 80 %, or a stated line level that the next stage
+       needs, would shorten it, and issue 18's bench time takes it up.
+     - The time of each qinj run of a4_lines (channel sizing study,
+       section 12).
+   * - DR37
+     - The NAND latches have no reset, so one can start on at power-up
+       and drive its line on for a microsecond or two. TG1's PMOS line
+       has no capacitor to VDD.
+     - serious
+     - A 7 x 7 um MIM capacitor from each latch output to VSS and from
+       its complement to VDD pulls the latch off while VDD rises (device
+       latch_c). TG1's PMOS line follows its driver through its
+       resistor once the latch is off.
+     - studies/channel_sizing/benches/powerup.sp, which VDD-ramps the
+       candidate with EN low and high. Its first run was on the netlist
+       before latch_c.
+   * - DR38
+     - T2 is made about 1.6 times faster than T2B, against the plan's
+       rule that each TG2 line moves at the rate of the line that
+       compensates it. The skew covers dummies of 44 um each, where
+       half of TG2 would be 49 um NMOS and 77 um PMOS, and cannot be
+       right at every level and corner. The worst schematic figure,
+       46.1 fC at ff_cold, leaves 8 % margin against the 20 % aimed for.
+     - serious
+     - None in this change. Issue 18 sets the dummy share again with
+       equal time constants and capacitors sized to each line's load,
+       as the plan asks.
+     - The study's lines_fixed.sp at every corner and level (run
+       lines-a4) and qinj on a4_lines.
+   * - DR39
+     - TG1's NMOS line ramps in 354 ns at tt with the input at 0 but
+       307 to 310 ns at ff and the crossings and 164 to 220 ns with the
+       input at VDD, and T2's 300 ns at the fast corners is at the
+       plan's 300 ns floor. M falls to -0.127 V at ss_cold, below the
+       -0.1 V of the feasibility study.
+     - minor
+     - None in this change. A TG1 resistor of about 12 to 13 um or a
+       small capacitor on each TG1 line would add margin.
+     - The study's lines_fixed.sp figures of M's lowest level and the
+       ramp times (run lines-a4).

@@ -184,29 +184,65 @@ def gate_kinds(name):
     return kinds
 
 
+# Steps that a resistor of an RC line and of its replica take to pass a
+# level on, so that every replica finishes after its line
+LINE_STEPS    = 2
+REPLICA_STEPS = 10
+
+
 class Logic:
-    """Unit-delay evaluation of the sequencer gates, every gate one step."""
+    """Unit-delay evaluation of the sequencer gates, every gate one step.
+
+    A resistor of an RC line passes its input on after LINE_STEPS steps
+    and a replica's after REPLICA_STEPS."""
 
     def __init__(self, description):
         circuit = amux4_switched.sequencer(description, "logic")
         kinds = gate_kinds("logic")
         self.gates = [(kinds[part["model"]], part["nodes"][:-3], part["nodes"][-3])
                       for part in circuit["instances"] if part["model"] in kinds]
-        self.nets = {net: False for _, inputs, output in self.gates for net in inputs + [output]}
+        self.wires = [(part["nodes"][0], part["nodes"][1],
+                       REPLICA_STEPS if part["name"].startswith("replica_r") else LINE_STEPS)
+                      for part in circuit["instances"] if "res_xhigh_po" in part["model"]]
+        nets = [net for _, inputs, output in self.gates for net in inputs + [output]]
+        nets += [net for source, target, _ in self.wires for net in (source, target)]
+        self.nets = {net: False for net in nets}
         self.nets["VDD"] = True
 
-    def run(self, inputs, steps=400):
+        self.ages = {target: 0 for _, target, _ in self.wires}
+
+    def step(self):
+        updates = {output: FUNCTIONS[kind]([self.nets[net] for net in nets])
+                   for kind, nets, output in self.gates if not output.startswith("held")}
+
+        # The two gates of a latch are evaluated one after the other, as a
+        # real latch resolves, so that equal outputs never ring
+        latch = dict(self.nets)
+        for kind, nets, output in self.gates:
+            if output.startswith("held"):
+                latch[output] = FUNCTIONS[kind]([latch[net] for net in nets])
+                updates[output] = latch[output]
+        for source, target, steps in self.wires:
+            if self.nets[source] == self.nets[target]:
+                self.ages[target] = 0
+                continue
+            self.ages[target] += 1
+            if self.ages[target] >= steps:
+                updates[target] = self.nets[source]
+                self.ages[target] = 0
+        return {net: level for net, level in updates.items() if self.nets[net] != level}
+
+    def run(self, inputs, steps=1000, watched=None):
         """Applies inputs, returns each line's changes as (step, line, level)."""
         self.nets.update(inputs)
+        watched = watched or LINE_NETS
         changes = []
         for step in range(steps):
-            updates = {output: FUNCTIONS[kind]([self.nets[net] for net in nets])
-                       for kind, nets, output in self.gates}
-            moved = {net: level for net, level in updates.items() if self.nets[net] != level}
-            if not moved:
+            moved = self.step()
+            if not moved and not any(self.ages.values()):
                 return changes
             for net, level in moved.items():
-                if net in LINE_NETS:
+                if net in watched:
                     changes.append((step, net, level))
             self.nets.update(moved)
         raise AssertionError("the sequencer did not settle")
@@ -284,3 +320,116 @@ def test_enable_dropped_mid_close_opens_again(tmp_path):
     assert logic.nets["T1_0"] or logic.nets["SHB_0"]
     logic.run({"EN": False})
     settled(logic, 0, False)
+
+
+#----------------------------------------------------------------------
+# RC lines, attempt 4
+#----------------------------------------------------------------------
+
+RC = ROOT / "studies" / "channel_sizing" / "candidates" / "a4_lines.yaml"
+
+
+def test_rc_lines_have_their_resistors_and_capacitors():
+    description = load(RC)
+    parts = {part["name"]: part for part in amux4_switched.sequencer(description, "logic")["instances"]}
+    t2 = description.device("line_t2_r")
+    assert parts["line_r_t2_0"]["nodes"] == ["T2DRIVE_0", "T2_0", "VSS"]
+    assert parts["line_r_t2_0"]["params"] == {"l": t2.length}
+    assert parts["line_r_t2_0"]["model"] == "sky130_fd_pr__res_xhigh_po_0p35"
+    assert parts["line_c_t2_0"]["nodes"] == ["T2_0", "VSS"]
+    assert parts["line_c_t2b_0"]["nodes"] == ["T2B_0", "VDD"]
+    assert parts["line_c_t2b_0"]["params"]["w"] == description.device("line_t2b_c").width
+    assert parts["replica_c_rt2_0"]["nodes"] == ["RT2_0", "VSS"]
+    assert "line_c_t1_0" not in parts and "line_r_t1b_3" in parts
+    assert parts["latch_c_heldtg2_0"]["nodes"] == ["heldtg2_0", "VSS"]
+    assert parts["latch_c_heldbtg2_0"]["nodes"] == ["heldbtg2_0", "VDD"]
+
+
+def test_rc_lines_close_in_order_and_open_in_reverse():
+    logic = Logic(load(RC))
+    logic.run({"EN": False, "S0": False, "S1": False})
+    for channel in range(4):
+        settled(logic, channel, False)
+    times = first_on(logic.run({"EN": True}), 0, BODY_ORDER)
+    assert times == sorted(times) and len(set(times)) == len(times)
+    settled(logic, 0, True)
+    times = last_off(logic.run({"EN": False}), 0, BODY_ORDER)
+    assert times == sorted(times, reverse=True) and len(set(times)) == len(times)
+    settled(logic, 0, False)
+
+
+def test_rc_address_change_breaks_before_make():
+    logic = Logic(load(RC))
+    logic.run({"EN": True, "S0": False, "S1": False})
+    changes = logic.run({"S0": True})
+    shunt_back = max(step for step, line, level in changes if line == "SHB_0" and not level)
+    first_move = min(step for step, line, level in changes if line.endswith("_1"))
+    assert first_move > shunt_back
+    settled(logic, 0, False)
+    settled(logic, 1, True)
+
+
+def test_rc_ramp_runs_to_its_end():
+    logic = Logic(load(RC))
+    logic.run({"EN": False, "S0": False, "S1": False})
+    logic.nets["EN"] = True
+    for _ in range(200):
+        logic.nets.update(logic.step())
+        if logic.nets["T2_0"]:
+            break
+    assert logic.nets["T2_0"] and not logic.nets["RT2_0"]
+
+    # EN drops while T2's replica is still on its way up, so its "idle"
+    # still reads the replica as low
+    changes = logic.run({"EN": False}, watched=LINE_NETS | {"RT2_0"})
+    t2_fall = min(step for step, net, level in changes if net == "T2_0" and not level)
+    t1_fall = min(step for step, net, level in changes if net == "T1_0" and not level)
+    replica_up = [step for step, net, level in changes if net == "RT2_0" and level]
+    assert replica_up and replica_up[0] < t2_fall < t1_fall
+    settled(logic, 0, False)
+
+
+def test_rc_stage_back_on_waits_for_its_replica():
+    logic = Logic(load(RC))
+    logic.run({"EN": True, "S0": False, "S1": False})
+    settled(logic, 0, True)
+
+    # EN drops until T1 has started down, then returns while TG1's
+    # replica still reads fully on
+    logic.nets["EN"] = False
+    for _ in range(400):
+        logic.nets.update(logic.step())
+        if not logic.nets["T1_0"]:
+            break
+    assert not logic.nets["T1_0"] and logic.nets["RT1_0"]
+    changes = logic.run({"EN": True}, watched=LINE_NETS | {"RT1_0"})
+    t1_back = min(step for step, net, level in changes if net == "T1_0" and level)
+    t2_back = min(step for step, net, level in changes if net == "T2_0" and level)
+    replica_low = [step for step, net, level in changes if net == "RT1_0" and not level]
+    assert replica_low and replica_low[0] < t1_back < t2_back
+    settled(logic, 0, True)
+
+
+# capm.1 holds every MIM plate to 1.0 um or more
+@pytest.mark.parametrize("key, value, loads", [
+    ("width", 1.0, True), ("width", 0.995, False), ("length", 1.0, True), ("length", 0.995, False),
+])
+def test_mim_plate_just_past_capm1(tmp_path, key, value, loads):
+    data = yaml.safe_load(RC.read_text())
+    data["devices"]["line_t2_c"][key] = value
+    path = tmp_path / "a4.yaml"
+    path.write_text(yaml.safe_dump(data))
+    if loads:
+        assert getattr(load(path).device("line_t2_c"), key) == value
+    else:
+        with pytest.raises(DescriptionError, match=f"devices.line_t2_c.{key}: {value} um is under"):
+            load(path)
+
+
+def test_line_capacitor_of_the_wrong_kind_fails(tmp_path):
+    data = yaml.safe_load(RC.read_text())
+    data["devices"]["line_t2_c"] = {"device": "res_xhigh_po", "width": 0.35, "length": 5.0, "fingers": 1}
+    path = tmp_path / "a4.yaml"
+    path.write_text(yaml.safe_dump(data))
+    with pytest.raises(DescriptionError, match="needs kind mim"):
+        load(path)

@@ -98,5 +98,5 @@ def test_tech_file_without_the_device(tmp_path, monkeypatch):
     table["files"]["magic_tech"] = str(tech)
     (tmp_path / "sky130.yaml").write_text(yaml.safe_dump(table))
     monkeypatch.setattr(embrik.kits, "TABLES", tmp_path)
-    with pytest.raises(KitError, match="diode_pd2nw_05v5 names 0 models"):
+    with pytest.raises(KitError, match="cap_mim_m3_1 names 0 models"):
         load_kit("sky130")

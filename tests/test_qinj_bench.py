@@ -15,6 +15,10 @@ LOAD     = 10e-12
 KICK     = 27.78e-15
 LEVELS   = (0, 50, 100)
 EDGE     = re.compile(r"^charge_(\w+)_level(\d+)_fc$")
+MIDDLE   = re.compile(r"^m_(low|high)_(\w+)_level(\d+)_v$")
+WALK     = 24
+ALL      = 27
+PULSES   = ["en_pulse_from0", "en_rise_from0_after_pulse", "s0_pulse_from0_en1"]
 CLOSING  = ("en_rise_from0", "en_rise_from1", "en_rise_from3", "en_rise_from2")
 FIRST_10 = ["en_rise_from0", "s0_rise_from0_en1", "s1_rise_from1_en1", "s0_fall_from3_en1",
             "s1_fall_from2_en1", "s1_rise_from0_en1", "s0_rise_from2_en1", "s1_fall_from3_en1",
@@ -34,10 +38,10 @@ def edited(source, target, swaps):
     return target
 
 
-# CI runs the bench as it stands, over its first ten slots. The full
-# walk is the form make characterise runs.
-def full(tmp_path):
-    return edited(BENCH, tmp_path / "qinj_full.sp", [("set slots = 10", "set slots = 24")])
+# CI runs the bench as it stands, over its first ten slots. The walk
+# takes 24, and make characterise runs all 27 with the pulse slots.
+def full(tmp_path, slots=WALK):
+    return edited(BENCH, tmp_path / "qinj_full.sp", [("set slots = 10", f"set slots = {slots}")])
 
 
 def lengthened(tmp_path, slot_us):
@@ -64,6 +68,23 @@ def edges(result):
         if match:
             read[match.group(1), int(match.group(2))] = value
     return read
+
+
+def middles(result):
+    read = {}
+    for name, value in result.printed:
+        match = MIDDLE.match(name)
+        if match:
+            read[match.group(1), match.group(2), int(match.group(3))] = value
+    return read
+
+
+def assert_middles(result, side, expected):
+    read = {key[1:]: value for key, value in middles(result).items() if key[0] == side}
+    assert set(read) == set(edges(result))
+    for (edge, level), value in read.items():
+        target = expected.get((edge, level), level / 100 * VDD)
+        assert value == pytest.approx(target, rel=0.01, abs=1e-3), (side, edge, level)
 
 
 def assert_kicked(read, prefix, count):
@@ -113,6 +134,73 @@ def test_ci_form_reads_first_ten_slots(tmp_path):
 def test_ci_form_reads_en_low_edges(tmp_path):
     result = run(tmp_path, BENCH, QINJ / "s0_kick_en_low.sp")
     assert result.figures["charge_fc"] == pytest.approx(KICK_FC, rel=0.02)
+
+
+#----------------------------------------------------------------------
+# Pulse slots after the walk
+#----------------------------------------------------------------------
+
+@pytest.mark.parametrize("case, prefix, count", [
+    ("en_kick.sp", "en_", 10),
+    ("s0_kick.sp", "s0_", 9),
+])
+def test_full_form_reads_pulse_slots(tmp_path, case, prefix, count):
+    result = run(tmp_path, full(tmp_path, ALL), QINJ / case)
+    assert result.returncode == 0, result.stderr
+    read = edges(result)
+    assert len(read) == ALL * len(LEVELS)
+    assert {edge for edge, _ in read} >= set(FIRST_10 + PULSES)
+    assert_kicked(read, prefix, count)
+    assert result.figures["charge_fc"] == pytest.approx(KICK_FC, rel=0.02)
+
+
+# held.sp kicks only once a line has stayed high for 20 ns, so the two
+# short pulses kick only when their width is raised past it.
+@pytest.mark.parametrize("width", [None, "30n"])
+def test_pulse_widths_follow_parameters(tmp_path, width):
+    bench = full(tmp_path, ALL)
+    if width:
+        bench = edited(bench, bench, [(".param during = 14n", f".param during = {width}"),
+                                      (".param pulse  = 10n", f".param pulse  = {width}")])
+    result = run(tmp_path, bench, QINJ / "held.sp")
+    assert result.returncode == 0, result.stderr
+    read = edges(result)
+    for level in LEVELS:
+        for edge in ("en_pulse_from0", "s0_pulse_from0_en1"):
+            if width:
+                assert read[edge, level] == pytest.approx(KICK_FC, rel=0.02), (edge, level)
+            else:
+                assert read[edge, level] < QUIET_FC, (edge, level)
+        assert read["en_rise_from0_after_pulse", level] == pytest.approx(KICK_FC, rel=0.02)
+
+
+#----------------------------------------------------------------------
+# M extremes
+#----------------------------------------------------------------------
+
+def test_m_dip_and_rise_land_in_their_slots(tmp_path):
+    result = run(tmp_path, BENCH, QINJ / "m_dip.sp")
+    assert result.returncode == 0, result.stderr
+    assert_middles(result, "low",  {("s1_fall_from2_en1", level): -0.25 for level in LEVELS})
+    assert_middles(result, "high", {("s1_fall_from3_en1", level): 2.05 for level in LEVELS})
+
+
+# m1 dips in slot 4, and m3 either in slot 6 or later in slot 4.
+@pytest.mark.parametrize("m1_dip, m3_dip", [(-0.2, -0.4), (-0.4, -0.2)])
+@pytest.mark.parametrize("m3_edge", ["s1_rise_from0_en1", "s0_fall_from3_en1"])
+def test_lowest_dip_is_read(tmp_path, m1_dip, m3_dip, m3_edge):
+    swaps = [("-0.2 - V(x1)", f"{m1_dip} - V(x1)"), ("-0.4 - V(x3)", f"{m3_dip} - V(x3)")]
+    if m3_edge == "s0_fall_from3_en1":
+        swaps.append(("6.7u 0  6.71u 1  6.8u 1  6.81u 0", "4.5u 0  4.51u 1  4.6u 1  4.61u 0"))
+    result = run(tmp_path, BENCH, with_delays(tmp_path, "m_dips.sp", *swaps))
+    assert result.returncode == 0, result.stderr
+
+    expected = {}
+    for level in LEVELS:
+        expected["s0_fall_from3_en1", level] = m1_dip
+        expected[m3_edge, level] = min(expected.get((m3_edge, level), 0), m3_dip)
+    assert_middles(result, "low", expected)
+    assert_middles(result, "high", {})
 
 
 #----------------------------------------------------------------------
@@ -190,6 +278,13 @@ def test_precharge_leaves_no_residue(tmp_path):
 def test_missing_port_fails(tmp_path):
     result = run(tmp_path, BENCH, QINJ / "wrong_ports.sp")
     assert result.returncode != 0
+    assert "charge_fc" not in result.figures
+
+
+def test_missing_m_node_fails(tmp_path):
+    result = run(tmp_path, BENCH, QINJ / "no_m.sp")
+    assert result.returncode != 0
+    assert any("m3" in line for line in result.errors())
     assert "charge_fc" not in result.figures
 
 

@@ -15,9 +15,9 @@ builder (embrik/cells/amux4_switched.py), written from descriptions in
 studies/channel_sizing/candidates/. Each description is named amux4, so
 the project's benches run on it unchanged, and each is built into a folder
 of its own. The candidates have no layout. Every element of a candidate is
-a kit device (nfet_01v8, pfet_01v8, res_xhigh_po and the two clamp
-diodes), and the only ideal elements are the benches' own sources, loads
-and precharge switch.
+a kit device (nfet_01v8, pfet_01v8, res_xhigh_po, the two clamp diodes
+and, from attempt 4, cap_mim_m3_1), and the only ideal elements are the
+benches' own sources, loads and precharge switch.
 
 A channel is the pad, the clamps, the series resistor to X, TG1 from X to
 M, the shunt from M to VSS and TG2 from M to OUT. The NMOS of each gate
@@ -503,3 +503,133 @@ only when its contents change. The variants therefore leave the
 questions of TG2 at L 0.2 um, the N to P balance and the dummies' share
 open, and step 7 takes them up with matched drivers, where charge no
 longer rests on the skew of the lines.
+
+12 Attempt 4, first half: the lines
+===================================
+
+12.1 Two ways to set the TG2 rates
+----------------------------------
+
+Attempt 3 missed the charge row because T2 and T2B from long-length
+drivers move at rates that follow their loads. Attempt 4 drives TG1 and
+TG2 through resistors instead. Each line is a static inverter (NMOS
+0.84/0.5 um, PMOS 1.15/0.5 um) into a res_xhigh_po resistor 0.35 um
+wide, so the line's rate is set by R and C, draws current only while it
+moves, and is held at its rail through the resistor at rest. Two ways of
+making the rates independent of the input level were compared on one
+channel, the drawn channel's schematic with its dummies' gates moved to
+ports of their own (``make study-lines``, decks
+studies/channel_sizing/benches/lines_fixed.sp and lines_paired.sp,
+ideal requests, ideal shunt and body lines).
+
+The fixed way keeps the lines T2 (TG2's NMOS and the PMOS dummy) and T2B
+(TG2's PMOS and the NMOS dummy) and puts a MIM capacitor on each, which
+dominates the gate load, returned to the line's off rail. The paired way
+gives each TG2 device and its dummy of the same type a line of its own,
+with resistors in the inverse ratio of their widths and no fixed
+capacitor, so that each pair's loads track each other.
+
+The worst charge of each at every corner is listed below, from run
+lines-a4 on 2026-12-26 (``make study-lines JOBS=3 TAG=a4``, the tree of
+this change; 14 runs of about 20 s each on one core).
+
+=========  ==================  ===================
+Corner     Fixed capacitors    Paired lines
+=========  ==================  ===================
+tt         37.8 fC             108.4 fC
+ss_cold    36.9 fC             44.4 fC
+ss_hot     37.5 fC             135.0 fC
+ff_hot     29.7 fC             274.3 fC
+ff_cold    46.1 fC             66.0 fC
+sf         39.3 fC             92.9 fC
+fs         35.6 fC             121.9 fC
+=========  ==================  ===================
+
+Every worst figure of the paired lines is the opening edge with IN at
+VDD, and every paired run ends with an error, because at IN = VDD the
+closing M kicks T2, which has no fixed capacitor and only its resistor
+to hold it, past 10 % of VDD before its own request (at tt it crosses
+0.18 V at 134 ns, when TG1 closes), so no 10 to 90 % ramp can be read.
+The figures of the table are read from each run's log. Without a fixed
+capacitor each line's rate follows its gate's
+capacitance along the ramp, and a device and its dummy sit at opposite
+ends of the swing at any moment, so their capacitances do not track
+within a ramp even where their totals do. The paired lines need no MIM
+capacitor and neither way draws static current, so the choice rests on
+charge, and attempt 4 takes the fixed capacitors. Both ways were tried
+first with current mirrors from one resistor reference on scratch decks
+that are not kept. A PMOS mirror of 2 um fingers copied 13 times its
+reference where the NMOS copied 35 times, and at 10 um fingers the two
+still differed by 12 %, while ratios of 35 to 64 at that width would
+take about 16000 um2 of mirror gates a channel, more than the channel
+itself. The RC form has neither problem.
+
+The fixed capacitors were sized on the scratch form of lines_fixed.sp
+(drivers of 1 and 2 um, run on 2026-12-26, not kept), with T2B's at
+24 x 24 um and T2's swept. Matched 10 to 90 % times are not the optimum:
+with the present dummy share the charge with IN at VDD is least with T2
+about 1.6 times faster than T2B. The worst edge at tt and ff_hot was
+53.8 and 49.3 fC with T2's side at 24 um, 38.7 and 30.7 fC at 20 um,
+and 43.5 and 35.4 fC at 19 um, so T2 takes 20 x 20 um (0.8 pF) and T2B
+24 x 24 um (1.15 pF).
+
+The same runs give the TG1 edge's share and M's lowest level. The TG1
+share, OUT's move from TG1's request to the next stage's request, is at
+most 4.4 fC (ff_hot), against 39.5 fC for a 2 ns TG1 edge in the
+feasibility study of the SKY130 channel, section 8. M stays above
+-0.127 V (ss_cold). T2's 10 to 90 % time is 299 to 588 ns and T2B's 417
+to 786 ns over the corners. At tt the T2 line alone (its resistor into
+its capacitor, no gate) ramps in 334 to 344 ns against 299 ns by hand
+from 2.197 R C with 2000 ohm a square on the drawn width less 0.056 um
+(tests/test_rc_line.py).
+
+12.2 The candidate
+------------------
+
+Candidate a4_lines (studies/channel_sizing/candidates/a4_lines.yaml) is
+a3_drivers with these lines. The builder draws an RC line for a stage
+whose description names its resistor (line_t1_r, line_t2_r), with the
+capacitors line_t2_c and line_t2b_c, and senses the stage on an RC
+replica (replica_t1_r and _c, replica_t2_r and _c). Every replica is a
+230 um resistor into 0.8 pF, five to eight times slower than its line,
+so "fully on" (a skewed inverter at about 55 % of VDD) trips with the
+line at about 98 % and "idle" (about 30 %) with the line within 0.3 % of
+its rail. Every stage's request passes through a NAND latch. A stage
+counts as fully on only while its latch holds it on and its replica
+reads fully on, and as idle only while its latch holds it off and its
+replica reads idle, and the latch takes a new request only at the end
+that it holds, so a started ramp runs to its end (design review DR35).
+A 7 x 7 um capacitor from each latch output to VSS, and from its
+complement to VDD, pulls the latch off while VDD rises (DR37). Every
+line and replica capacitor is returned to its line's off rail, so the
+lines follow their off rails while VDD ramps. No bias reference is
+needed. The sizes are listed below.
+
+==============  ===============  =======================================
+Device          Size             Use
+==============  ===============  =======================================
+line_t1_r       0.35 x 10 um     TG1 lines, about 75 kohm
+line_t2_r       0.35 x 25 um     TG2 lines, about 184 kohm
+line_t2_c       20 x 20 um       T2, 0.8 pF to VSS
+line_t2b_c      24 x 24 um       T2B, 1.15 pF to VDD
+replica_t1_r    0.35 x 230 um    TG1 replica, about 1.7 Mohm
+replica_t1_c    20 x 20 um       TG1 replica, 0.8 pF to VSS
+replica_t2_r    0.35 x 230 um    TG2 replica
+replica_t2_c    20 x 20 um       TG2 replica, 0.8 pF to VSS
+latch_c         7 x 7 um         each latch output, 98 fF
+==============  ===============  =======================================
+
+The MIM capacitors of one channel take 2266 um2 (T2, T2B, the two
+replicas and the five latches' pairs), which can sit over the logic in
+met3. tests/test_amux4_switched.py runs the sequencer of a4_lines at
+switch level with the replica resistors five times slower than the
+lines' and checks the order of the stages, break-before-make on an
+address change, and that an EN drop while T2's replica is still rising
+lets T2 finish its ramp before it falls and TG1 fall after it, and that
+EN returning while TG1 falls brings TG1 back only once its replica is
+idle and TG2 after it. Both fail without the latches or with senses that
+read the replica alone. A scratch run of the whole schematic at tt with EN rising at
+100 ns and falling at 10 us (not kept, because its operating point
+landed on the false state of section 8) shows the closing order with T2
+crossing VDD/2 at 1.16 us and the last body line at 2.9 us, and the
+opening ending with the shunt at 4.6 us after EN falls.

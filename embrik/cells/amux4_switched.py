@@ -60,10 +60,10 @@ DEVICES.update({
     "body_rail_p":  Role("pmos", least_length=0.5, why_length=LOGIC),
     "body_node_n":  Role("nmos", least_length=0.5, why_length=LOGIC),
     "body_node_p":  Role("pmos", least_length=0.5, why_length=LOGIC),
-    "drive_t2_n":   Role("nmos", least_length=0.5, why_length=LOGIC),
-    "drive_t2_p":   Role("pmos", least_length=0.5, why_length=LOGIC),
-    "drive_t2b_n":  Role("nmos", least_length=0.5, why_length=LOGIC),
-    "drive_t2b_p":  Role("pmos", least_length=0.5, why_length=LOGIC),
+    "drive_t2_n":   Role("nmos", least_length=0.5, why_length=LOGIC, optional=True),
+    "drive_t2_p":   Role("pmos", least_length=0.5, why_length=LOGIC, optional=True),
+    "drive_t2b_n":  Role("nmos", least_length=0.5, why_length=LOGIC, optional=True),
+    "drive_t2b_p":  Role("pmos", least_length=0.5, why_length=LOGIC, optional=True),
     "drive_body_n": Role("nmos", least_length=0.5, why_length=LOGIC),
     "drive_body_p": Role("pmos", least_length=0.5, why_length=LOGIC),
     "load_body":    Role("nmos", optional=True),
@@ -71,7 +71,24 @@ DEVICES.update({
     "replica_gate_p": Role("pmos", optional=True),
     "replica_body_n": Role("nmos", optional=True),
     "replica_body_p": Role("pmos", optional=True),
+    "line_t1_r":      Role("xres", optional=True),
+    "line_t2_r":      Role("xres", optional=True),
+    "line_t2_c":      Role("mim", optional=True),
+    "line_t2b_c":     Role("mim", optional=True),
+    "replica_t1_r":   Role("xres", optional=True),
+    "replica_t1_c":   Role("mim", optional=True),
+    "replica_t2_r":   Role("xres", optional=True),
+    "replica_t2_c":   Role("mim", optional=True),
+    "latch_c":        Role("mim", optional=True),
 })
+
+# Stages whose lines may be RC lines: an inverter into the line through
+# a resistor, with a fixed capacitor on the line where the description
+# gives one. Each stage's key names the line, replica and capacitor devices.
+RC_STAGES = {
+    "tg1": "t1",
+    "tg2": "t2",
+}
 
 # Fixed logic gates in um: kind, wn, ln, wp, lp. The sense inverters
 # are skewed so that a slow line counts as fully on only past about
@@ -145,6 +162,16 @@ def plain_instances(kit, size, prefix, drain, gate, source, body):
                           "model": size.model, "params": {"w": size.width, "l": size.length,
                                                           **geometry(sides)}})
     return instances
+
+
+def resistor_instance(size, name, node_a, node_b):
+    model = f"{size.model}_{size.width:.2f}".replace(".", "p")
+    return {"name": name, "nodes": [node_a, node_b, "VSS"], "model": model, "params": {"l": size.length}}
+
+
+def capacitor_instance(size, name, node_a, node_b):
+    return {"name": name, "nodes": [node_a, node_b], "model": size.model,
+            "params": {"w": size.width, "l": size.length}}
 
 
 #----------------------------------------------------------------------
@@ -245,6 +272,9 @@ def sequencer(description, name):
 
     order = description.sequence
     last = len(order) - 1
+
+    # Descriptions with RC lines latch every slow stage's request
+    latched = any(f"line_{key}_r" in description.devices for key in RC_STAGES.values())
     for index in range(count):
         def signal(kind, stage):
             return f"{kind}{stage}_{index}"
@@ -268,28 +298,79 @@ def sequencer(description, name):
                        signal("pending", order[position - 1])], request)
             place(f"seq{index}_{stage}_inv", "inv", [request], signal("requestb", stage))
 
+            # A latched stage takes a new request only while its replica
+            # stands at the end that the latch holds, so a started ramp
+            # runs to its end. The stage counts as fully on only while
+            # it is held on, and as idle only while it is held off, so
+            # the replica's level alone never reports a line done.
+            drive_on, drive_off = signal("requestb", stage), request
+            sensed_pending, sensed_idle = signal("pending", stage), signal("idle", stage)
+            if latched:
+                held, heldb = signal("held", stage), signal("heldb", stage)
+                sensed_pending, sensed_idle = signal("replica_pending", stage), signal("replica_idle", stage)
+                place(f"seq{index}_{stage}_pendingb", "inv", [sensed_pending], signal("replica_pendingb", stage))
+                place(f"seq{index}_{stage}_pending_held", "nand2", [held, signal("replica_pendingb", stage)],
+                      signal("pending", stage))
+                place(f"seq{index}_{stage}_idle_heldb", "nand2", [heldb, sensed_idle], signal("idleb", stage))
+                place(f"seq{index}_{stage}_idle_held", "inv", [signal("idleb", stage)], signal("idle", stage))
+                ends = signal("ends", stage)
+                place(f"seq{index}_{stage}_ends", "nand2", [signal("pending", stage), signal("idleb", stage)], ends)
+                place(f"seq{index}_{stage}_set", "nand2", [request, ends], signal("setb", stage))
+                place(f"seq{index}_{stage}_reset", "nand2", [signal("requestb", stage), ends], signal("resetb", stage))
+                place(f"seq{index}_{stage}_q", "nand2", [signal("setb", stage), heldb], held)
+                place(f"seq{index}_{stage}_qb", "nand2", [signal("resetb", stage), held], heldb)
+                drive_on, drive_off = heldb, held
+
+                # The capacitors pull the latch to its off state while VDD
+                # rises, so no stage starts on at power-up.
+                latch_c = description.devices.get("latch_c")
+                if latch_c is not None:
+                    instances.append(capacitor_instance(latch_c, f"latch_c_{held.lower()}", held, "VSS"))
+                    instances.append(capacitor_instance(latch_c, f"latch_c_{heldb.lower()}", heldb, "VDD"))
+
             # both lines of a stage from one request, one inverter apart
-            place(f"seq{index}_{stage}_on", on_driver, [signal("requestb", stage)], net(on, index))
-            place(f"seq{index}_{stage}_off", off_driver, [request], net(off, index))
+            key = RC_STAGES.get(stage)
+            rc = key is not None and f"line_{key}_r" in description.devices
+            if rc:
+                line_r = description.device(f"line_{key}_r")
+                for line, driving, rail in ((on, drive_on, "VSS"), (off, drive_off, "VDD")):
+                    node = net(line, index)
+                    driven = net(f"{line}DRIVE", index)
+                    place(f"seq{index}_{stage}_{line.lower()}_drive", "driver", [driving], driven)
+                    instances.append(resistor_instance(line_r, f"line_r_{node.lower()}", driven, node))
+                    cap = description.devices.get(f"line_{line.lower()}_c")
+                    if cap is not None:
+                        instances.append(capacitor_instance(cap, f"line_c_{node.lower()}", node, rail))
+            else:
+                place(f"seq{index}_{stage}_on", on_driver, [drive_on], net(on, index))
+                place(f"seq{index}_{stage}_off", off_driver, [drive_off], net(off, index))
 
             # A slow line is sensed on a replica of its driver into a
             # heavier load, so the next stage starts only once the line
             # itself has finished its swing.
             sensed = net(on, index)
+            if rc and f"replica_{key}_r" in description.devices:
+                sensed = net(f"R{on}", index)
+                driven = net(f"R{on}DRIVE", index)
+                place(f"seq{index}_{stage}_replica", "driver", [drive_on], driven)
+                instances.append(resistor_instance(description.device(f"replica_{key}_r"),
+                                                   f"replica_r_{sensed.lower()}", driven, sensed))
+                instances.append(capacitor_instance(description.device(f"replica_{key}_c"),
+                                                    f"replica_c_{sensed.lower()}", sensed, "VSS"))
             caps = [description.devices.get(f"replica_{replica}_{kind}") for kind in ("n", "p")] \
-                if replica else [None, None]
+                if replica and not rc else [None, None]
             if any(caps):
                 sensed = net(f"R{on}", index)
-                place(f"seq{index}_{stage}_replica", on_driver, [signal("requestb", stage)], sensed)
+                place(f"seq{index}_{stage}_replica", on_driver, [drive_on], sensed)
                 for cap, rail in zip(caps, ("VSS", "VDD")):
                     if cap is not None:
                         instances += plain_instances(description.kit, cap, f"replica_{sensed.lower()}_{rail.lower()}",
                                                      rail, sensed, rail, rail)
 
             # pending is high until the stage is fully on, idle while it is fully off
-            if position < last:
-                place(f"seq{index}_{stage}_pending", "sense_hi", [sensed], signal("pending", stage))
-            place(f"seq{index}_{stage}_idle", "sense_lo", [sensed], signal("idle", stage))
+            if position < last or latched:
+                place(f"seq{index}_{stage}_pending", "sense_hi", [sensed], sensed_pending)
+            place(f"seq{index}_{stage}_idle", "sense_lo", [sensed], sensed_idle)
 
             # loads that set the body edges with their drivers
             load = description.devices.get("load_body")

@@ -2,7 +2,7 @@
 # limits.py: device sizes that the generators draw
 #----------------------------------------------------------------------
 
-from embrik.layout import diode, mos, resistor
+from embrik.layout import diode, mim, mos, resistor
 
 GENERATORS = {
     "nmos":   mos,
@@ -10,6 +10,7 @@ GENERATORS = {
     "ndiode": diode,
     "pdiode": diode,
     "xres":   resistor,
+    "mim":    mim,
 }
 
 

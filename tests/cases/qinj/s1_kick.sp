@@ -5,6 +5,12 @@ Rx1     in1    x1   1
 Rx2     in2    x2   1
 Rx3     in3    x3   1
 
+* channel middles, following x
+Rm0     x0     m0   1k
+Rm1     x1     m1   1k
+Rm2     x2     m2   1k
+Rm3     x3     m3   1k
+
 * idle sequencer lines
 Rsh_0   sh_0   0    1
 Rshb_0  shb_0  0    1
