@@ -93,12 +93,17 @@ studies:
 # Channel sizing study on the candidates' schematics, outside CI. The
 # switched-body sequencer adds four body lines a channel and takes
 # microseconds to open and close, so qinj reads 40 lines in 8 us slots.
+empty :=
+space := $(empty) $(empty)
 STUDY     := build/studies/channel_sizing
 CANDIDATE ?= a3_feasibility
 CORNERS   ?= tt,ss_cold,ss_hot,ff_hot,ff_cold,sf,fs
 BENCHES   ?= ron seq leak supply qinj ac ronmm
 SLOTS     ?= 10
 SLOT_US   ?= 8
+DURING    ?= 1.5u
+PULSE     ?= 2u
+LEVELS    ?= 0 50 100
 JOBS      ?= 2
 TAG       ?= all
 AT        ?=
@@ -114,7 +119,7 @@ FORM      ?= full
 # these schematics every solver can land on a false state at an input of
 # 0 when a sweep starts there.
 SWEEP     ?= up
-DECKS     := $(STUDY)/benches-$(FORM)-$(SLOTS)-$(SWEEP)-$(SLOT_US)us
+DECKS     := $(STUDY)/benches-$(FORM)-$(SLOTS)-$(SWEEP)-$(SLOT_US)us-$(DURING)-$(PULSE)-$(subst $(space),_,$(LEVELS))
 FRESH     := $(DECKS).$(shell mktemp -u XXXXXXXX | tr -dc A-Za-z0-9)
 
 study-benches:
@@ -127,9 +132,11 @@ study-benches:
 	grep -q '^set slots = $(SLOTS)$$' $(FRESH)/qinj.sp
 	grep -q '^\.param slot = $(SLOT_US)u$$' $(FRESH)/qinj.sp
 	grep -q '^set slot = $(SLOT_US)e-6$$' $(FRESH)/qinj.sp
-	sed -i 's/^\.param during = 14n$$/.param during = 1.5u/; s/^\.param pulse  = 10n$$/.param pulse  = 2u/' $(FRESH)/qinj.sp
-	grep -q '^\.param during = 1\.5u$$' $(FRESH)/qinj.sp
-	grep -q '^\.param pulse  = 2u$$' $(FRESH)/qinj.sp
+	sed -i 's/^\.param during = 14n$$/.param during = $(DURING)/; s/^\.param pulse  = 10n$$/.param pulse  = $(PULSE)/' $(FRESH)/qinj.sp
+	sed -i 's/^foreach percent 0 50 100$$/foreach percent $(LEVELS)/' $(FRESH)/qinj.sp
+	grep -q '^\.param during = $(DURING)$$' $(FRESH)/qinj.sp
+	grep -q '^\.param pulse  = $(PULSE)$$' $(FRESH)/qinj.sp
+	grep -q '^foreach percent $(LEVELS)$$' $(FRESH)/qinj.sp
 	sed -i 's/^    foreach solver 1 2 3 4$$/    foreach solver 3 1 2 4/' $(FRESH)/qinj.sp
 	grep -q '^    foreach solver 3 1 2 4$$' $(FRESH)/qinj.sp
 	if [ "$(SWEEP)" = down ]; then \

@@ -8,13 +8,14 @@
 * its value at the end of the run, counted from the start of the ramp.
 * A channel conducts while TG1 and TG2 are both on, and it may do so
 * only with EN high, at address 0 and while its own shunt is off. Each
-* case prints conducts_enlow or conducts_enhigh as 1 when a channel
-* conducted where it must not, and the run then fails.
+* channel's closest approach to conducting where it must not is printed
+* as a margin in percent of VDD with its moment, and conducts_enlow or
+* conducts_enhigh reads 1 when a margin went positive, which fails the
+* run.
 *----------------------------------------------------------------------
 
 .param vdd  = 1.8
 .param ramp = 10u
-.param stop = 30u
 
 Xdut in0 in1 in2 in3 out s0 s1 en vdd vss amux4
 
@@ -35,8 +36,7 @@ Cload  out   0 10p
 
 .control
 
-* run length, kept equal to the parameters above
-set ramp = 10e-6
+* run length, 20 us past the ramp
 set stop = 30e-6
 
 * sequencer lines of each channel
@@ -111,8 +111,7 @@ foreach enable 0 1
     end
     echo "settle_{$case}_us = $&latest"
     echo "note: with $case line $last_line settles last"
-    let quiet = $stop * 1e6 - 5
-    if latest gt quiet
+    if latest gt $stop * 1e6 - 5
         echo "error: with $case line $last_line still moves within 5 us of the end of the run"
         set failed = 1
     end
@@ -121,8 +120,8 @@ foreach enable 0 1
     * against the ramping VDD, because either device passes any input
     * level. The margin of a channel is the smaller of its two stages'
     * distances past VDD/2, in percent of VDD and positive when both are
-    * on. Below 0.1 V of VDD every line sits within millivolts of the
-    * others and the comparisons read rounding, so they start there.
+    * on. The comparisons start once VDD reaches 0.1 V, because at VDD = 0
+    * every line sits at 0 V and they would only read rounding.
     let judged = v(vdd) ge 0.1
     let scale = max(v(vdd), 0.1) / 100
     let conducts = 0
