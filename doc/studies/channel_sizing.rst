@@ -494,6 +494,10 @@ plan's sizing corners only: ron at ss_cold, charge and leakage at ff,
      - a3_drivers without dummies on OUT
      - a3_nodummy-ss_cold
      - stopped before a figure
+   * - a4_lines
+     - attempt 4's lines (section 12)
+     - lines-a4 (one channel), a4_lines-qinj12, a4_lines-qinj12b, a4_lines-powerup, a4_lines-powerup2, a4_lines-supply, a4_lines-newcases, a4_lines-newcases50
+     - section 12, charge at most 46.1 fC on one channel, 29.1 fC on the whole schematic at input 0
 
 The runs of a3_short, a3_balanced (ron) and a3_slow (charge at ff,
 27 C) that were started together lost their decks to a race in the first
@@ -633,3 +637,96 @@ read the replica alone. A scratch run of the whole schematic at tt with EN risin
 landed on the false state of section 8) shows the closing order with T2
 crossing VDD/2 at 1.16 us and the last body line at 2.9 us, and the
 opening ending with the shunt at 4.6 us after EN falls.
+
+12.3 Power-up
+-------------
+
+studies/channel_sizing/benches/powerup.sp ramps VDD from 0 to its value
+over 10 us, once with EN low and once with EN high at address 0, with the
+inputs at 0.2, 0.4, 0.6 and 0.8 times VDD and 10 pF on OUT, and runs to
+30 us. It prints when each of the 40 lines last leaves a band of 2 % of
+VDD around its final value, and it fails if a channel has TG1 and TG2
+both on (either line of a gate past VDD/2) where it may not conduct: any
+channel with EN low, and with EN high any channel but 0, or channel 0
+while its shunt is on. The run starts from the operating point with
+every source at 0, which has the one solution with every node at 0.
+
+On candidate a4_lines at tt (run a4_lines-powerup2, with the latch
+capacitors and the senses of DR35) no channel conducted in either case.
+The closest that any channel came was 38.5 % of VDD short of having both
+gates on, at 4.3 us into the ramp. Every line settled by 9.93 us with EN
+low and by 10.01 us with EN high, within 0.01 us of the ramp's end, and
+with EN high OUT settled within 0.1 uV of in0. With EN low OUT ended at
+0.107 V, driven by nothing but leakage, which the bench does not judge.
+The run took 17 min 36 s on one core and held 2.87 GB. An earlier run
+on the netlist before the latch capacitors and DR35's senses (run
+a4_lines-powerup) gave the same verdict, with settle times of 9.93 and
+10.05 us. Below about 1 V of VDD the lines are not yet driven to the
+rails and TG1 reads on by the VDD/2 rule on every channel, while TG2
+stays off because T2B rises with VDD through its capacitor. Power-up was
+run at tt only and with one ramp time.
+
+12.4 Charge on the whole schematic
+----------------------------------
+
+The study's qinj.sp ran on the whole a4_lines schematic with 12 us slots
+(``make study-channel CANDIDATE=a4_lines BENCHES=qinj SLOT_US=12``), the
+first 10 slots of the walk at inputs 0, VDD/2 and VDD, in runs
+a4_lines-qinj12 (tt, ss_cold, ff_cold, sf) and a4_lines-qinj12b (ff_hot,
+ss_hot) on the netlist before the latch capacitors and DR35's senses,
+whose lines and timing are the same on uninterrupted edges. The study's
+copy tries gmin stepping first, and a solver whose run leaves a series
+resistor more than 0.1 V off is followed by the next one over the whole
+transient. The figures read are listed below.
+
+==========  ==========================================  =================
+Corner      Worst edge at input 0                       M's lowest level
+==========  ==========================================  =================
+ss_cold     24.5 fC, S0 rising at address 0, EN high    -0.128 V
+sf          29.1 fC, S0 falling at address 3, EN high   -0.101 V
+ff_hot      26.4 fC, S1 rising at address 1, EN high    -0.078 V
+==========  ==========================================  =================
+
+They agree within 3 fC with the one-channel deck's opening edges at
+input 0 (26.8, 27.4 and 26.9 fC, section 12.1), which were run with
+ideal requests, so the sequencer's own gates add little. No figure at
+VDD/2 or VDD was read. At VDD/2 every solver at sf and ff_hot left a
+series resistor 2.6 to 12.5 V off during the transient, the false state
+of section 8, so those runs ended with an error. At tt, ff_cold and
+ss_hot the first solvers failed in the same way at input 0 and the runs
+had not ended when this record was written. Each transient of 10 slots
+took 35 to 45 minutes on one core and held 2.7 GB, so a failed solver
+costs a whole transient. The two new slots of qinj.sp (an EN pulse of
+2 us and an address change that returns after 6 us, during the new
+channel's TG2 ramp) need 16 us slots on this candidate. At input VDD no
+solver found an operating point with every resistor in range (run
+a4_lines-newcases), and the run at VDD/2 (a4_lines-newcases50) had not
+ended either.
+
+12.5 Supply
+-----------
+
+The lines draw current only while they move and no reference is used,
+so the static supply is the sequencer's leakage. benches/supply.sp on
+the whole schematic (run a4_lines-supply, one core) read 3.0 to 5.0 nA
+at tt in the states read (EN high, addresses 0 and 1, every input
+level), against 11.4 nA for attempt 3 at ff_hot. At ss_cold no two
+solvers agreed on an operating point with every resistor in range in
+one of the states, so that corner gave no figure. Each state took about
+five minutes, so the 24 states of one corner take about two hours, and
+the other corners were not read.
+
+12.6 What remains
+-----------------
+
+Attempt 4's lines are chosen and drawn in the builder, and on one
+channel they meet the charge row at every corner and level with at most
+46.1 fC (8 % margin, short of 20 %). Three things stop the whole-schematic
+figures that issue 18 needs. The false state of section 8 stops qinj and
+supply at most corners and levels. The slow replicas make an address
+edge take 8 to 11 us (DR36), and each whole-schematic transient of 10
+slots takes about 40 minutes. And the skew of the TG2 lines stands in for
+a dummy share that is not half of TG2 (DR38). Issue 18 takes up all
+three, and design review DR34 asks for the plan's review before TG2 is
+sized again, because the drawn channel adds about 94 fC at VDD through
+the coupling between M and OUT.
