@@ -497,7 +497,7 @@ plan's sizing corners only: ron at ss_cold, charge and leakage at ff,
    * - a4_lines
      - attempt 4's lines (section 12)
      - lines-a4 (one channel), a4_lines-qinj12, a4_lines-qinj12b, a4_lines-powerup, a4_lines-powerup2, a4_lines-supply, a4_lines-newcases, a4_lines-newcases50
-     - section 12, charge at most 46.1 fC on one channel, 29.1 fC on the whole schematic at input 0
+     - section 12, charge at most 46.1 fC on one channel with ideal requests, and on the whole schematic 64.8 fC on an address change at VDD (ff_hot)
 
 The runs of a3_short, a3_balanced (ron) and a3_slow (charge at ff,
 27 C) that were started together lost their decks to a race in the first
@@ -670,59 +670,77 @@ run at tt only and with one ramp time.
 ----------------------------------
 
 The study's qinj.sp ran on the whole a4_lines schematic with 12 us slots
-(``make study-channel CANDIDATE=a4_lines BENCHES=qinj SLOT_US=12``), the
-first 10 slots of the walk at inputs 0, VDD/2 and VDD, in runs
-a4_lines-qinj12 (tt, ss_cold, ff_cold, sf) and a4_lines-qinj12b (ff_hot,
-ss_hot) on the netlist before the latch capacitors and DR35's senses,
-whose lines and timing are the same on uninterrupted edges. The study's
-copy tries gmin stepping first, and a solver whose run leaves a series
-resistor more than 0.1 V off is followed by the next one over the whole
-transient. The figures read are listed below.
+(``make study-channel CANDIDATE=a4_lines BENCHES=qinj SLOT_US=12``). The
+study's copy tries gmin stepping first, and a solver whose run leaves a
+series resistor more than 0.1 V off is followed by the next one over the
+whole transient. The first runs read the first 10 slots at inputs 0,
+VDD/2 and VDD (runs a4_lines-qinj12 and a4_lines-qinj12b, on the netlist
+before the latch capacitors and DR35's senses, whose lines and timing are
+the same on uninterrupted edges). A transient of 10 slots took 35 to 45
+minutes on one core and held 2.7 GB, and a failed solver costs a whole
+transient, so later runs read the first 2 slots (EN rising at address 0,
+then S0 rising with EN high, an address change) at one level each (runs
+a4_lines-s2_l50, a4_lines-s2_l100, a4_lines-s2b_l50 and
+a4_lines-s2b_l100, SLOTS=2 LEVELS=50 or 100, on the present netlist),
+in about 7 minutes each. The worst edge of each run that gave figures is
+listed below. Every worst figure is the address change.
 
-==========  ==========================================  =================
-Corner      Worst edge at input 0                       M's lowest level
-==========  ==========================================  =================
-ss_cold     24.5 fC, S0 rising at address 0, EN high    -0.128 V
-sf          29.1 fC, S0 falling at address 3, EN high   -0.101 V
-ff_hot      26.4 fC, S1 rising at address 1, EN high    -0.078 V
-==========  ==========================================  =================
+==========  ===================  ===================  ===================
+Corner      Input 0              Input VDD/2          Input VDD
+==========  ===================  ===================  ===================
+tt          no figure            26.9 fC              no state
+ss_cold     24.5 fC              no state             no state
+ss_hot      no figure            not ended            not ended
+ff_hot      26.4 fC              24.3 fC              64.8 fC
+ff_cold     no figure            30.8 fC              no state
+sf          29.1 fC              26.9 fC              61.8 fC
+fs          not run              26.6 fC              no state
+==========  ===================  ===================  ===================
 
-They agree within 3 fC with the one-channel deck's opening edges at
-input 0 (26.8, 27.4 and 26.9 fC, section 12.1), which were run with
-ideal requests, so the sequencer's own gates add little. No figure at
-VDD/2 or VDD was read. At VDD/2 every solver at sf and ff_hot left a
-series resistor 2.6 to 12.5 V off during the transient, the false state
-of section 8, so those runs ended with an error. At tt, ff_cold and
-ss_hot the first solvers failed in the same way at input 0 and the runs
-had not ended when this record was written. Each transient of 10 slots
-took 35 to 45 minutes on one core and held 2.7 GB, so a failed solver
-costs a whole transient. The two new slots of qinj.sp (an EN pulse of
-2 us and an address change that returns after 6 us, during the new
-channel's TG2 ramp) need 16 us slots on this candidate. At input VDD no
-solver found an operating point with every resistor in range (run
-a4_lines-newcases), and the run at VDD/2 (a4_lines-newcases50) had not
-ended either.
+"No state" means that every solver left a series resistor 2.6 to 15.6 V
+off, the false state of section 8, so the run ended with an error. "No
+figure" means the 10-slot run was stopped while its solvers were still
+retrying. At input 0 the figures agree within 3 fC with the one-channel
+deck's opening edges (26.8, 27.4 and 26.9 fC, section 12.1), which were
+run with ideal requests, so the sequencer's own gates add little there.
+EN rising at address 0 reads 31.0 fC at ff_hot and 32.8 fC at sf with
+the input at VDD.
+
+The address change at VDD misses the row with 61.8 and 64.8 fC. On an
+address change OUT floats from the old channel's opening until the new
+channel's TG2 conducts, and it keeps both kicks, where the one-channel
+deck reads each edge from a driven OUT (29.3 to 39.3 fC at VDD). The two
+kicks have the same sign at VDD, so the lines' skew and the dummy share
+(DR38) must be set for the sum of an opening and a closing edge, which
+issue 18 takes up. The two new slots of qinj.sp (an EN pulse of 2 us and
+an address change that returns after 6 us, during the new channel's TG2
+ramp) need 16 us slots on this candidate. At input VDD no solver found an
+operating point with every resistor in range (run a4_lines-newcases),
+and the run at VDD/2 (a4_lines-newcases50) was stopped before it ended.
 
 12.5 Supply
 -----------
 
-The lines draw current only while they move and no reference is used,
-so the static supply is the sequencer's leakage. benches/supply.sp on
-the whole schematic (run a4_lines-supply, one core) read 3.0 to 5.0 nA
-at tt in the states read (EN high, addresses 0 and 1, every input
-level), against 11.4 nA for attempt 3 at ff_hot. At ss_cold no two
-solvers agreed on an operating point with every resistor in range in
-one of the states, so that corner gave no figure. Each state took about
-five minutes, so the 24 states of one corner take about two hours, and
-the other corners were not read.
+The lines draw current only while they move and no reference is used, so
+the static supply is the sequencer's leakage. benches/supply.sp on the
+whole schematic (run a4_lines-supply, one core) read 3.0 to 5.0 nA at tt
+in the five states read (EN high, address 0 at every input level and
+address 1 at 0 and VDD/2), against 11.4 nA for attempt 3 at ff_hot. At
+ss_cold no two solvers agreed on an operating point with every resistor
+in range in one of the states, so that corner gave no figure. Each state
+took about five minutes, so the 24 states of one corner take about two
+hours. The run was stopped after five states of tt, a second run at
+ff_hot was stopped before its first figure, and the other corners were
+not read.
 
 12.6 What remains
 -----------------
 
 Attempt 4's lines are chosen and drawn in the builder, and on one
 channel they meet the charge row at every corner and level with at most
-46.1 fC (8 % margin, short of 20 %). Three things stop the whole-schematic
-figures that issue 18 needs. The false state of section 8 stops qinj and
+46.1 fC (8 % margin, short of 20 %), but on the whole schematic an
+address change at VDD reads 61.8 and 64.8 fC. Three things stop the
+whole-schematic figures that issue 18 needs. The false state of section 8 stops qinj and
 supply at most corners and levels. The slow replicas make an address
 edge take 8 to 11 us (DR36), and each whole-schematic transient of 10
 slots takes about 40 minutes. And the skew of the TG2 lines stands in for
