@@ -690,7 +690,7 @@ Corner      Input 0              Input VDD/2          Input VDD
 ==========  ===================  ===================  ===================
 tt          no figure            26.9 fC              no state
 ss_cold     24.5 fC              no state             no state
-ss_hot      no figure            not ended            not ended
+ss_hot      no figure            no state             no figure
 ff_hot      26.4 fC              24.3 fC              64.8 fC
 ff_cold     no figure            30.8 fC              no state
 sf          29.1 fC              26.9 fC              61.8 fC
@@ -699,7 +699,7 @@ fs          not run              26.6 fC              no state
 
 "No state" means that every solver left a series resistor 2.6 to 15.6 V
 off, the false state of section 8, so the run ended with an error. "No
-figure" means the 10-slot run was stopped while its solvers were still
+figure" means the run was stopped while its solvers were still
 retrying. At input 0 the figures agree within 3 fC with the one-channel
 deck's opening edges (26.8, 27.4 and 26.9 fC, section 12.1), which were
 run with ideal requests, so the sequencer's own gates add little there.
