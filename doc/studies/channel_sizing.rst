@@ -555,18 +555,18 @@ closing M kicks T2, which has no fixed capacitor and only its resistor
 to hold it, past 10 % of VDD before its own request (at tt it crosses
 0.18 V at 134 ns, when TG1 closes), so no 10 to 90 % ramp can be read.
 The figures of the table are read from each run's log. Without a fixed
-capacitor each line's rate follows its gate's
-capacitance along the ramp, and a device and its dummy sit at opposite
-ends of the swing at any moment, so their capacitances do not track
-within a ramp even where their totals do. The paired lines need no MIM
-capacitor and neither way draws static current, so the choice rests on
-charge, and attempt 4 takes the fixed capacitors. Both ways were tried
-first with current mirrors from one resistor reference on scratch decks
-that are not kept. A PMOS mirror of 2 um fingers copied 13 times its
-reference where the NMOS copied 35 times, and at 10 um fingers the two
-still differed by 12 %, while ratios of 35 to 64 at that width would
-take about 16000 um2 of mirror gates a channel, more than the channel
-itself. The RC form has neither problem.
+capacitor each line's rate follows its gate's capacitance along the
+ramp, and a device and its dummy sit at opposite ends of the swing at
+any moment, so their capacitances do not track within a ramp even where
+their totals do. The paired lines need no MIM capacitor and neither way
+draws static current, so the choice rests on charge, and attempt 4 takes
+the fixed capacitors. Both ways were tried first with current mirrors
+from one resistor reference on scratch decks that are not kept. A PMOS
+mirror of 2 um fingers copied 13 times its reference where the NMOS
+copied 35 times, and at 10 um fingers the two still differed by 12 %,
+while ratios of 35 to 64 at that width would take about 16000 um2 of
+mirror gates a channel, more than the channel itself. The RC form has
+neither problem.
 
 The fixed capacitors were sized on the scratch form of lines_fixed.sp
 (drivers of 1 and 2 um, run on 2026-12-26, not kept), with T2B's at
@@ -580,7 +580,7 @@ and 43.5 and 35.4 fC at 19 um, so T2 takes 20 x 20 um (0.8 pF) and T2B
 The same runs give the TG1 edge's share and M's lowest level. The TG1
 share, OUT's move from TG1's request to the next stage's request, is at
 most 4.4 fC (ff_hot), against 39.5 fC for a 2 ns TG1 edge in the
-feasibility study of the SKY130 channel, section 8. M stays above
+feasibility study of the SKY130 channel, section 8. M's lowest level is
 -0.127 V (ss_cold). T2's 10 to 90 % time is 299 to 588 ns and T2B's 417
 to 786 ns over the corners. At tt the T2 line alone (its resistor into
 its capacitor, no gate) ramps in 334 to 344 ns against 299 ns by hand
@@ -595,19 +595,19 @@ a3_drivers with these lines. The builder draws an RC line for a stage
 whose description names its resistor (line_t1_r, line_t2_r), with the
 capacitors line_t2_c and line_t2b_c, and senses the stage on an RC
 replica (replica_t1_r and _c, replica_t2_r and _c). Every replica is a
-230 um resistor into 0.8 pF, five to eight times slower than its line,
-so "fully on" (a skewed inverter at about 55 % of VDD) trips with the
-line at about 98 % and "idle" (about 30 %) with the line within 0.3 % of
-its rail. Every stage's request passes through a NAND latch. A stage
-counts as fully on only while its latch holds it on and its replica
-reads fully on, and as idle only while its latch holds it off and its
-replica reads idle, and the latch takes a new request only at the end
-that it holds, so a started ramp runs to its end (design review DR35).
-A 7 x 7 um capacitor from each latch output to VSS, and from its
-complement to VDD, pulls the latch off while VDD rises (DR37). Every
-line and replica capacitor is returned to its line's off rail, so the
-lines follow their off rails while VDD ramps. No bias reference is
-needed. The sizes are listed below.
+230 um resistor into 0.8 pF, about five times slower than a TG2 line and
+six times slower than a TG1 line, so "fully on" (a skewed inverter at
+about 55 % of VDD) trips with the line at about 98 % and "idle" (about
+30 %) with the line within 0.3 % of its rail. Every stage's request
+passes through a NAND latch. A stage counts as fully on only while its
+latch holds it on and its replica reads fully on, and as idle only while
+its latch holds it off and its replica reads idle, and the latch takes a
+new request only at the end that it holds, so a started ramp runs to its
+end (design review DR35). A 7 x 7 um capacitor from each latch output to
+VSS, and from its complement to VDD, pulls the latch off while VDD rises
+(DR37). Every line and replica capacitor is returned to its line's off
+rail, so the lines follow their off rails while VDD ramps. No bias
+reference is needed. The sizes are listed below.
 
 ==============  ===============  =======================================
 Device          Size             Use
@@ -632,11 +632,12 @@ address change, and that an EN drop while T2's replica is still rising
 lets T2 finish its ramp before it falls and TG1 fall after it, and that
 EN returning while TG1 falls brings TG1 back only once its replica is
 idle and TG2 after it. Both fail without the latches or with senses that
-read the replica alone. A scratch run of the whole schematic at tt with EN rising at
-100 ns and falling at 10 us (not kept, because its operating point
-landed on the false state of section 8) shows the closing order with T2
-crossing VDD/2 at 1.16 us and the last body line at 2.9 us, and the
-opening ending with the shunt at 4.6 us after EN falls.
+read the replica alone. A scratch run of the whole schematic at tt with
+EN rising at 100 ns and falling at 10 us (not kept, because its
+operating point landed on the false state of section 8) shows the
+closing order with T2 crossing VDD/2 at 1.16 us and the last body line
+at 2.9 us, and the opening ending with the shunt at 4.6 us after EN
+falls.
 
 12.3 Power-up
 -------------
