@@ -433,3 +433,14 @@ def test_line_capacitor_of_the_wrong_kind_fails(tmp_path):
     path.write_text(yaml.safe_dump(data))
     with pytest.raises(DescriptionError, match="needs kind mim"):
         load(path)
+
+
+@pytest.mark.parametrize("name", ["line_t2_c", "replica_t1_r"])
+def test_line_part_without_its_resistor_fails(tmp_path, name):
+    data = yaml.safe_load(RC.read_text())
+    key = "t2" if "t2" in name else "t1"
+    data["devices"].pop(f"line_{key}_r")
+    path = tmp_path / "a4.yaml"
+    path.write_text(yaml.safe_dump(data))
+    with pytest.raises(DescriptionError, match=f"needs devices.line_{key}_r"):
+        amux4_switched.sequencer(load(path), "logic")

@@ -584,8 +584,9 @@ feasibility study of the SKY130 channel, section 8. M's lowest level is
 -0.127 V (ss_cold). T2's 10 to 90 % time is 299 to 588 ns and T2B's 417
 to 786 ns over the corners. At tt the T2 line alone (its resistor into
 its capacitor, no gate) ramps in 334 to 344 ns against 299 ns by hand
-from 2.197 R C with 2000 ohm a square on the drawn width less 0.056 um
-(tests/test_rc_line.py).
+from 2.197 R C with 2000 ohm a square on the drawn width less 0.056 um,
+as printed by ``pytest -s tests/test_rc_line.py`` on 2026-12-26, which
+holds the two within 20 %.
 
 12.2 The candidate
 ------------------

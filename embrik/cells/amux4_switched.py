@@ -4,7 +4,7 @@
 
 from embrik.cells import channel
 from embrik.cells.amux4 import CHANNELS, PORTS, net
-from embrik.description import Role
+from embrik.description import DescriptionError, Role
 from embrik.layout import centroid
 from embrik.layout import mos as mos_generator
 from embrik.layout.gates import gate_netlist
@@ -165,8 +165,8 @@ def plain_instances(kit, size, prefix, drain, gate, source, body):
 
 
 def resistor_instance(size, name, node_a, node_b):
-    model = f"{size.model}_{size.width:.2f}".replace(".", "p")
-    return {"name": name, "nodes": [node_a, node_b, "VSS"], "model": model, "params": {"l": size.length}}
+    return {"name": name, "nodes": [node_a, node_b, "VSS"], "model": channel.resistor_model(size),
+            "params": {"l": size.length}}
 
 
 def capacitor_instance(size, name, node_a, node_b):
@@ -273,7 +273,17 @@ def sequencer(description, name):
     order = description.sequence
     last = len(order) - 1
 
-    # Descriptions with RC lines latch every slow stage's request
+    # A line's capacitor or replica is drawn only with its resistor, so
+    # one without it is refused rather than left out
+    for key in RC_STAGES.values():
+        if f"line_{key}_r" in description.devices:
+            continue
+        for device in description.devices:
+            if device.startswith((f"line_{key}", f"replica_{key}_")):
+                raise DescriptionError(description.path, f"devices.{device}",
+                                       f"needs devices.line_{key}_r, the resistor of its RC line")
+
+    # Descriptions with RC lines latch every stage's request
     latched = any(f"line_{key}_r" in description.devices for key in RC_STAGES.values())
     for index in range(count):
         def signal(kind, stage):

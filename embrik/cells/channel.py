@@ -25,6 +25,11 @@ BUS_WIDTH  = front_generator.BUS_WIDTH
 # Netlist
 #----------------------------------------------------------------------
 
+def resistor_model(size):
+    """The kit names each allowed resistor width, as Magic extracts it."""
+    return f"{size.model}_{size.width:.2f}".replace(".", "p")
+
+
 def front_end(description, pad, node, tag=""):
     """Instances of the clamps on a pad and the series resistor from the pad to node.
 
@@ -37,9 +42,7 @@ def front_end(description, pad, node, tag=""):
         for stripe in range(size.fingers):
             instances.append({"name": f"{size.name}{tag}_{stripe}", "nodes": nodes, "model": size.model,
                               "params": {"area": round(area, 6), "perim": round(perimeter, 6)}})
-    # the kit names each allowed width, as Magic extracts it
-    model = f"{series.model}_{series.width:.2f}".replace(".", "p")
-    instances.append({"name": f"{series.name}{tag}", "nodes": [pad, node, "VSS"], "model": model,
+    instances.append({"name": f"{series.name}{tag}", "nodes": [pad, node, "VSS"], "model": resistor_model(series),
                       "params": {"l": series.length}})
     return instances
 
