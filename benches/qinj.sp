@@ -41,6 +41,17 @@ Bin2   in2  0 V = V(level) * V(vdd)
 Bin3   in3  0 V = V(level) * V(vdd)
 Cload  out  0 10p
 
+* Each pad's series resistor is bypassed by 1 S at the operating point,
+* falling smoothly to nothing by 30 ns. The kit's res_xhigh_po body
+* turns negative past about 7 V across it, and without the bypass the
+* solvers can settle with X far outside the rails. ngspice names the
+* block's nets by the instance path, so the bypass reaches X from here.
+Bhold0 in0  xdut.x0 I = V(hold) * exp(20 * (V(hold) - 1)) * (V(in0) - V(xdut.x0))
+Bhold1 in1  xdut.x1 I = V(hold) * exp(20 * (V(hold) - 1)) * (V(in1) - V(xdut.x1))
+Bhold2 in2  xdut.x2 I = V(hold) * exp(20 * (V(hold) - 1)) * (V(in2) - V(xdut.x2))
+Bhold3 in3  xdut.x3 I = V(hold) * exp(20 * (V(hold) - 1)) * (V(in3) - V(xdut.x3))
+Vhold  hold 0 PWL(0 1 10n 1 30n 0)
+
 * Precharge switch, open by 50 ns before each closing edge. Its 100 ohm
 * damps the ringing that a smaller resistance shows under trapezoidal
 * integration into 10 pF.
@@ -117,17 +128,23 @@ set stop = $&stop
 * edge of each slot: select line, direction, address before, EN before
 set edges = ( en_rise_from0 s0_rise_from0_en1 s1_rise_from1_en1 s0_fall_from3_en1 s1_fall_from2_en1 s1_rise_from0_en1 s0_rise_from2_en1 s1_fall_from3_en1 s0_fall_from1_en1 en_fall_from0 s0_rise_from0_en0 en_rise_from1 en_fall_from1 s1_rise_from1_en0 en_rise_from3 en_fall_from3 s0_fall_from3_en0 en_rise_from2 en_fall_from2 s1_fall_from2_en0 s1_rise_from0_en0 s0_rise_from2_en0 s1_fall_from3_en0 s0_fall_from1_en0 en_pulse_from0 en_rise_from0_after_pulse s0_pulse_from0_en1 )
 
+* A run whose X leaves the rails has reached the negative body of a
+* series resistor, so it is stopped there and the next solver tried.
+foreach node x0 x1 x2 x3
+    stop when v(xdut.{$node}) < -0.3
+    stop when v(xdut.{$node}) > 2.3
+end
+
 set worst = 0
 set fits = 1
 foreach percent 0 50 100
     let level = $percent / 100
     alter Vlevel dc = $&level
 
-    * The kit's res_xhigh_po body turns negative beyond about 7 V across
-    * it, so source stepping in 20 steps, direct Newton, gmin stepping
-    * and source stepping in 200 steps are tried in turn until no
-    * resistor carries more than 0.1 V, first at the operating point and
-    * then over the whole run.
+    * Source stepping in 20 steps, direct Newton, gmin stepping and
+    * source stepping in 200 steps are tried in turn until no bypass
+    * carries more than 1 mA at the operating point and no resistor more
+    * than 0.1 V over the whole run.
     set solved = 0
     foreach solver 1 2 3 4
         if $solved eq 0
@@ -154,7 +171,7 @@ foreach percent 0 50 100
             op
             let runaway = 1e30
             let runaway = abs(v(xdut.x0) - v(in0)) + abs(v(xdut.x1) - v(in1)) + abs(v(xdut.x2) - v(in2)) + abs(v(xdut.x3) - v(in3))
-            if runaway lt 0.1
+            if runaway lt 1e-3
                 tran 1n $stop 0 10n
 
                 * Closing switches draw real current through the resistors,
@@ -164,13 +181,22 @@ foreach percent 0 50 100
                 let outside = vecmax((v(xdut.x0) lt -0.3) + (v(xdut.x0) gt rail) + (v(xdut.x1) lt -0.3) + (v(xdut.x1) gt rail) + (v(xdut.x2) lt -0.3) + (v(xdut.x2) gt rail) + (v(xdut.x3) lt -0.3) + (v(xdut.x3) gt rail))
                 let drift = 1e30
                 let drift = abs(v(xdut.x0) - v(in0)) + abs(v(xdut.x1) - v(in1)) + abs(v(xdut.x2) - v(in2)) + abs(v(xdut.x3) - v(in3))
+                let points = length(time)
+                let reached = time[points - 1]
                 let runaway = 0
+                if reached lt 0.999 * $stop
+                    echo "note: solver $solver stopped at $&reached s with X outside the rails"
+                    let outside = 1
+                    let runaway = 1e30
+                end
                 foreach count 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27
                     if $count le $slots
-                        let settle_time = $count * $slot
-                        meas tran settled_drift find drift at=$&settle_time
-                        if settled_drift gt runaway
-                            let runaway = settled_drift
+                        if outside eq 0
+                            let settle_time = $count * $slot
+                            meas tran settled_drift find drift at=$&settle_time
+                            if settled_drift gt runaway
+                                let runaway = settled_drift
+                            end
                         end
                     end
                 end

@@ -27,6 +27,19 @@ Bin1   in1  0 V = V(level) * V(vdd)
 Bin2   in2  0 V = V(level) * V(vdd)
 Bin3   in3  0 V = V(level) * V(vdd)
 
+* Each state is solved with every pad's series resistor bypassed by 1 S,
+* and read at the end of a 1 us transient in which the bypass falls
+* smoothly to nothing between 10 and 30 ns. The kit's res_xhigh_po body
+* turns negative past about 7 V across it, and without the bypass the
+* solvers can settle with X far outside the rails. A DC sweep that
+* removes the bypass lands there too. ngspice names the block's nets by
+* the instance path, so the bypass reaches X from here.
+Bhold0 in0  xdut.x0 I = V(hold) * exp(20 * (V(hold) - 1)) * (V(in0) - V(xdut.x0))
+Bhold1 in1  xdut.x1 I = V(hold) * exp(20 * (V(hold) - 1)) * (V(in1) - V(xdut.x1))
+Bhold2 in2  xdut.x2 I = V(hold) * exp(20 * (V(hold) - 1)) * (V(in2) - V(xdut.x2))
+Bhold3 in3  xdut.x3 I = V(hold) * exp(20 * (V(hold) - 1)) * (V(in3) - V(xdut.x3))
+Vhold  hold 0 PWL(0 1 10n 1 30n 0)
+
 .control
 
 * gmin stays at ngspice's 1 pS, which adds under 1 nA over the whole
@@ -35,12 +48,20 @@ Bin3   in3  0 V = V(level) * V(vdd)
 option gmin=1e-12
 echo "supply_gmin_s = $gmin"
 
-* The kit's res_xhigh_po body turns negative beyond about 7 V across it,
-* and an operating point of the extracted block can settle with a
+* An operating point of the extracted block can still settle with a
 * resistor node far outside the rails, or come from ngspice's transient
 * fallback unsettled. Each state is therefore solved by direct Newton,
 * gmin stepping and source stepping in several forms in turn, until two
-* solvers that keep every resistor under 0.1 V agree within 1 %.
+* solvers that keep every bypass under 1 mA while held and every
+* resistor under 0.1 V once released agree within 1 %.
+
+save i(Vdd) v(vdd) v(in0) v(in1) v(in2) v(in3) v(xdut.x0) v(xdut.x1) v(xdut.x2) v(xdut.x3)
+
+* A run whose X leaves the rails is stopped there
+foreach node x0 x1 x2 x3
+    stop when v(xdut.{$node}) < -0.3
+    stop when v(xdut.{$node}) > 2.3
+end
 
 set worst = -1e30
 foreach enable 1 0
@@ -95,14 +116,24 @@ foreach enable 1 0
                             option gminsteps=0
                             option srcsteps=500
                         end
-                        op
+                        tran 1n 1u 0 10n
                         option noopiter=1
                         option gminsteps=1
                         option srcsteps=1
+                        let drift = 1e30
+                        let drift = abs(v(xdut.x0) - v(in0)) + abs(v(xdut.x1) - v(in1)) + abs(v(xdut.x2) - v(in2)) + abs(v(xdut.x3) - v(in3))
+                        let points = length(drift)
+                        let last = points - 1
+                        let reached = time[last]
                         let runaway = 1e30
-                        let runaway = abs(v(xdut.x0) - v(in0)) + abs(v(xdut.x1) - v(in1)) + abs(v(xdut.x2) - v(in2)) + abs(v(xdut.x3) - v(in3))
+                        if reached gt 0.999e-6
+                            if drift[0] lt 1e-3
+                                let runaway = drift[last]
+                            end
+                        end
                         if runaway lt 0.1
-                            let reading = -i(Vdd) * 1e9
+                            let current = -i(Vdd)
+                            let reading = current[last] * 1e9
                             set reading = $&reading
                             let count = $passing + 1
                             set passing = $&count

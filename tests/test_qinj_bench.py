@@ -293,3 +293,35 @@ def test_offset_node_stops_the_run(tmp_path):
     assert result.returncode != 0
     assert result.errors()
     assert "charge_fc" not in result.figures
+
+
+# x0 sits 0.98 ohm times the pull from in0 at the operating point, and
+# the pull stops at 10 ns, so the 1 mA bound on a bypass decides alone
+@pytest.mark.parametrize("milliamps, passes", [(0.9, True), (1.1, False)])
+def test_bypass_current_just_past_its_bound(tmp_path, milliamps, passes):
+    stand_in = with_delays(tmp_path, "pulled.sp", ("PWL(0 1m 10n 1m 11n 0)",
+                                                   f"PWL(0 {milliamps:g}m 10n {milliamps:g}m 11n 0)"))
+    result = run(tmp_path, BENCH, stand_in)
+    assert (result.returncode == 0) == passes, result.stdout[-2000:]
+    assert ("charge_fc" in result.figures) == passes
+    if passes:
+        assert result.figures["charge_fc"] == pytest.approx(KICK_FC, rel=0.05)
+
+
+# A run is stopped once X passes -0.3 V or 2.3 V, and the next solver
+# tried. The pulse ends 1 us before its slot does, so a dip that stays
+# inside the rails leaves nothing behind.
+@pytest.mark.parametrize("amps, stopped, passes", [
+    (0.28,  False, True),
+    (0.32,  True,  False),
+    (-0.48, False, False),
+    (-0.52, True,  False),
+])
+def test_run_stops_where_x_leaves_the_rails(tmp_path, amps, stopped, passes):
+    stand_in = with_delays(tmp_path, "dipped.sp", ("2.01u 0.32 2.2u 0.32", f"2.01u {amps:g} 2.2u {amps:g}"))
+    result = run(tmp_path, BENCH, stand_in)
+    assert ("stopped at" in result.stdout) == stopped, result.stdout[-2000:]
+    assert (result.returncode == 0) == passes, result.stdout[-2000:]
+    if stopped:
+        times = [float(value) for value in re.findall(r"stopped at (\S+) s", result.stdout)]
+        assert times and all(2.0e-6 < value < 2.21e-6 for value in times), times
