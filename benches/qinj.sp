@@ -107,7 +107,7 @@ Vs1    s1   0 PWL(
 * sequencer lines that bound each window
 set lines = ( sh_0 shb_0 t1_0 t1b_0 t2_0 t2b_0 sh_1 shb_1 t1_1 t1b_1 t2_1 t2b_1 sh_2 shb_2 t1_2 t1b_2 t2_2 t2b_2 sh_3 shb_3 t1_3 t1b_3 t2_3 t2b_3 )
 
-save v(out) v(vdd) v(in0) v(in1) v(in2) v(in3)
+save i(Vdd) v(out) v(vdd) v(in0) v(in1) v(in2) v(in3)
 + v(xdut.x0) v(xdut.x1) v(xdut.x2) v(xdut.x3)
 + v(xdut.m0) v(xdut.m1) v(xdut.m2) v(xdut.m3)
 foreach line $lines
@@ -283,6 +283,12 @@ foreach percent 0 50 100
             set high = $&high
             echo "m_low_{$name}_level{$percent}_v = $low"
             echo "m_high_{$name}_level{$percent}_v = $high"
+
+            * supply at the end of the slot, in the state that the edge left
+            meas tran settled_idd find i(Vdd) at=$&bound
+            let supply = -settled_idd * 1e9
+            set supply = $&supply
+            echo "slot_idd_{$name}_level{$percent}_na = $supply"
         end
         let index = $index + 1
         set index = $&index

@@ -325,3 +325,16 @@ def test_run_stops_where_x_leaves_the_rails(tmp_path, amps, stopped, passes):
     if stopped:
         times = [float(value) for value in re.findall(r"stopped at (\S+) s", result.stdout)]
         assert times and all(2.0e-6 < value < 2.21e-6 for value in times), times
+
+
+# The stand-in draws 1 uA from VDD while S0 is high, so each slot's end
+# reads the state that its edge left
+def test_supply_at_each_slot_end(tmp_path):
+    stand_in = with_delays(tmp_path, "held.sp", (".ends amux4", "Bdd     vdd    vss  I = 1u * V(s0) / V(vdd)\n.ends amux4"))
+    result = run(tmp_path, BENCH, stand_in)
+    assert result.returncode == 0, result.stderr
+    s0_after = [0, 1, 1, 0, 0, 0, 1, 1, 0, 0]
+    for level in LEVELS:
+        for edge, high in zip(FIRST_10, s0_after):
+            read = result.figures[f"slot_idd_{edge}_level{level}_na"]
+            assert read == pytest.approx(1000 * high, abs=0.01), (edge, level)
