@@ -49,15 +49,26 @@ def numbers(stdout):
     return printed
 
 
-def run(tmp_path, bench, stand_in):
+def simulate(tmp_path, deck, timeout=TIMEOUT):
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not on PATH")
-
-    deck = tmp_path / f"{bench.stem}_run.sp"
-    deck.write_text(deck_text(bench, stand_in))
 
     # Device models may use OpenMP, so every run is held to one thread.
     environment = dict(os.environ, OMP_NUM_THREADS="1")
     result = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, env=environment,
-                            capture_output=True, text=True, timeout=TIMEOUT)
+                            capture_output=True, text=True, timeout=timeout)
     return Run(result.returncode, result.stdout, result.stderr, numbers(result.stdout))
+
+
+def run(tmp_path, bench, stand_in):
+    deck = tmp_path / f"{bench.stem}_run.sp"
+    deck.write_text(deck_text(bench, stand_in))
+    return simulate(tmp_path, deck)
+
+
+def run_at_tt(tmp_path, name, title, lines, timeout=120):
+    """A deck of the kit's devices at tt, its lines after the title and the library."""
+    library = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/combined/sky130.lib.spice"
+    deck = tmp_path / f"{name}.sp"
+    deck.write_text("\n".join([f"* {title}", f".lib {library} tt", *lines, ".end", ""]))
+    return simulate(tmp_path, deck, timeout)

@@ -2,14 +2,11 @@
 # test_merged.py: parallel fingers merged for simulation
 #----------------------------------------------------------------------
 
-import os
-import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
 
+from benchrun import run_at_tt
 from embrik.views import merged
 
 CASES = Path(__file__).resolve().parent / "cases" / "merge"
@@ -103,11 +100,8 @@ def test_command_writes_the_merged_netlist(tmp_path, capsys):
 # Same currents and charge in ngspice
 #----------------------------------------------------------------------
 
-def bench(netlist):
-    library = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/combined/sky130.lib.spice"
-    return "\n".join([
-        "* merged against unmerged fingers at tt",
-        f".lib {library} tt",
+def simulate(tmp_path, name, netlist):
+    result = run_at_tt(tmp_path, name, "merged against unmerged fingers at tt", [
         f".include {netlist}",
         "Vin  in  0 1.0",
         "Vout out 0 0.2",
@@ -121,25 +115,14 @@ def bench(netlist):
         "echo \"charge_c = $&charge\"",
         "echo \"current_a = $&current\"",
         ".endc",
-        ".end",
-        "",
     ])
-
-
-def simulate(tmp_path, name, netlist):
-    deck = tmp_path / f"{name}.sp"
-    deck.write_text(bench(netlist))
-    result = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, timeout=120,
-                            cwd=tmp_path, env=dict(os.environ, OMP_NUM_THREADS="1"))
     assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
-    read = dict(re.findall(r"^(charge_c|current_a) = (\S+)", result.stdout, re.MULTILINE))
+    read = {key: value for key, value in result.printed if key in ("charge_c", "current_a")}
     assert set(read) == {"charge_c", "current_a"}, result.stdout[-2000:]
-    return {key: float(value) for key, value in read.items()}
+    return read
 
 
 def test_merged_netlist_simulates_alike(tmp_path):
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on PATH")
     target = tmp_path / "merged.spice"
     assert merged.main([str(CASES / "fingers.spice"), str(target)]) == 0
     built = simulate(tmp_path, "built", CASES / "fingers.spice")

@@ -2,14 +2,11 @@
 # test_rc_line.py: RC line of attempt 4 against its hand figure at tt
 #----------------------------------------------------------------------
 
-import os
-import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
 
+from benchrun import run_at_tt
 from embrik.cells import amux4_switched
 from embrik.description import load
 
@@ -32,14 +29,12 @@ def hand_ramp(description):
     return 2.197 * resistance * capacitance
 
 
-def deck(description):
+def test_line_ramp_against_hand_figure(tmp_path):
+    description = load(CANDIDATE)
     kind, wn, ln, wp, lp = amux4_switched.GATES["driver"]
     resistor = amux4_switched.resistor_instance(description.device("line_t2_r"), "r", "d", "y")
     capacitor = amux4_switched.capacitor_instance(description.device("line_t2_c"), "c", "y", "0")
-    library = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/combined/sky130.lib.spice"
-    return "\n".join([
-        "* rc line at tt",
-        f".lib {library} tt",
+    result = run_at_tt(tmp_path, "rc_line", "rc line at tt", [
         f"Vdd vdd 0 {VDD}",
         "Vss VSS 0 0",
         f"Vin a 0 PWL(0 {VDD} 100n {VDD} 101n 0 3u 0 3.001u {VDD})",
@@ -55,27 +50,15 @@ def deck(description):
         "echo \"rise_s = $&rise\"",
         "echo \"fall_s = $&fall\"",
         ".endc",
-        ".end",
-        "",
     ])
-
-
-def test_line_ramp_against_hand_figure(tmp_path):
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on PATH")
-    description = load(CANDIDATE)
-    path = tmp_path / "rc_line.sp"
-    path.write_text(deck(description))
-    result = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, timeout=120,
-                            cwd=tmp_path, env=dict(os.environ, OMP_NUM_THREADS="1"))
     assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
-    read = dict(re.findall(r"^(rise_s|fall_s) = (\S+)", result.stdout, re.MULTILINE))
+    read = {key: value for key, value in result.printed if key in ("rise_s", "fall_s")}
     assert set(read) == {"rise_s", "fall_s"}, result.stdout[-2000:]
     hand = hand_ramp(description)
-    print(f"rc line: rise {float(read['rise_s']) * 1e9:.1f} ns, fall {float(read['fall_s']) * 1e9:.1f} ns, "
+    print(f"rc line: rise {read['rise_s'] * 1e9:.1f} ns, fall {read['fall_s'] * 1e9:.1f} ns, "
           f"hand {hand * 1e9:.1f} ns")
     for name in ("rise_s", "fall_s"):
-        assert float(read[name]) == pytest.approx(hand, rel=0.2)
+        assert read[name] == pytest.approx(hand, rel=0.2)
 
 
 def test_hand_figure_catches_a_doubled_resistor():

@@ -5,12 +5,11 @@
 import math
 import os
 import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
 
+from benchrun import run_at_tt
 from embrik.cells import channel
 from embrik.description import load
 
@@ -39,12 +38,10 @@ def hand_limit(width, length, fitted):
     return math.sqrt(ratio ** 2 - 1) / (fitted["bq2"] * scale)
 
 
-def deck(model, length):
-    library = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/combined/sky130.lib.spice"
-    return "\n".join([
-        "* series resistor body swept across its voltage limit",
-        f".lib {library} tt",
-        f"Xr a b b {model} l={length}",
+def test_body_turns_negative_at_the_hand_figure(tmp_path):
+    series = load(DESCRIPTION).device("series_r")
+    result = run_at_tt(tmp_path, "body", "series resistor body swept across its voltage limit", [
+        f"Xr a b b {channel.resistor_model(series)} l={series.length}",
         "Ra a 0 1g",
         "Vbody xr.x0.t1 xr.x0.t2 0",
         "Rb b 0 1g",
@@ -55,25 +52,12 @@ def deck(model, length):
         "meas dc limit when sign=0.5 rise=1",
         "echo \"limit_v = $&limit\"",
         ".endc",
-        ".end",
-        "",
     ])
-
-
-def test_body_turns_negative_at_the_hand_figure(tmp_path):
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on PATH")
-    series = load(DESCRIPTION).device("series_r")
-    path = tmp_path / "body.sp"
-    path.write_text(deck(channel.resistor_model(series), series.length))
-    result = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, timeout=120,
-                            cwd=tmp_path, env=dict(os.environ, OMP_NUM_THREADS="1"))
     assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
-    found = re.search(r"^limit_v = (\S+)", result.stdout, re.MULTILINE)
-    assert found, result.stdout[-2000:]
+    assert "limit_v" in result.figures, result.stdout[-2000:]
     hand = hand_limit(series.width, series.length, kit_parameters())
-    print(f"series body: negative past {float(found.group(1)):.3f} V, hand {hand:.3f} V")
-    assert float(found.group(1)) == pytest.approx(hand, rel=0.02)
+    print(f"series body: negative past {result.figures['limit_v']:.3f} V, hand {hand:.3f} V")
+    assert result.figures["limit_v"] == pytest.approx(hand, rel=0.02)
 
 
 def test_hand_limit_grows_with_length():
