@@ -119,7 +119,13 @@ FORM      ?= full
 # these schematics every solver can land on a false state at an input of
 # 0 when a sweep starts there.
 SWEEP     ?= up
-DECKS     := $(STUDY)/benches-$(FORM)-$(SLOTS)-$(SWEEP)-$(SLOT_US)us-$(DURING)-$(PULSE)-$(subst $(space),_,$(LEVELS))
+
+# METHOD=gear with MAXSTEP=2n integrates qinj's whole-schematic runs,
+# whose trapezoidal steps of 10 ns can land a series resistor on the
+# kit's negative body after a rejected step.
+METHOD    ?= trap
+MAXSTEP   ?= 10n
+DECKS     := $(STUDY)/benches-$(FORM)-$(SLOTS)-$(SWEEP)-$(SLOT_US)us-$(DURING)-$(PULSE)-$(subst $(space),_,$(LEVELS))-$(METHOD)-$(MAXSTEP)
 FRESH     := $(DECKS).$(shell mktemp -u XXXXXXXX | tr -dc A-Za-z0-9)
 
 study-benches:
@@ -139,6 +145,10 @@ study-benches:
 	grep -q '^foreach percent $(LEVELS)$$' $(FRESH)/qinj.sp
 	sed -i 's/^    foreach solver 1 2 3 4$$/    foreach solver 3 1 2 4/' $(FRESH)/qinj.sp
 	grep -q '^    foreach solver 3 1 2 4$$' $(FRESH)/qinj.sp
+	sed -i 's/^                tran 1n \$$stop 0 10n$$/                tran 1n $$stop 0 $(MAXSTEP)/' $(FRESH)/qinj.sp
+	grep -q '^                tran 1n \$$stop 0 $(MAXSTEP)$$' $(FRESH)/qinj.sp
+	sed -i 's/^set worst = 0$$/option method=$(METHOD)\nset worst = 0/' $(FRESH)/qinj.sp
+	grep -q '^option method=$(METHOD)$$' $(FRESH)/qinj.sp
 	if [ "$(SWEEP)" = down ]; then \
 	    sed -i 's/^    dc Vlevel 0 1 0.01$$/    dc Vlevel 1 0 -0.01/' $(FRESH)/ron.sp $(FRESH)/ac.sp; \
 	    grep -q '^    dc Vlevel 1 0 -0.01$$' $(FRESH)/ron.sp && grep -q '^    dc Vlevel 1 0 -0.01$$' $(FRESH)/ac.sp; \
@@ -152,10 +162,21 @@ study-benches:
 	if diff -rq $(FRESH) $(DECKS) > /dev/null 2>&1; then rm -rf $(FRESH); \
 	else rm -rf $(DECKS) && mv $(FRESH) $(DECKS); fi
 
+# The parallel fingers of each device are simulated as one instance with
+# m and mult, which loads the whole schematic six times faster in a third
+# of the memory. Corner runs are unchanged by it, and mult scales the
+# kit's mismatch as for the fingers together. MERGE=no simulates the
+# netlist as built.
+MERGE     ?= yes
+SIMULATED := $(CANDIDATE)$(if $(filter yes,$(MERGE)),-merged)
+
 study-channel: setup study-benches
 	$(PY) -m embrik build --out $(STUDY)/$(CANDIDATE) studies/channel_sizing/candidates/$(CANDIDATE).yaml
+	if [ "$(MERGE)" = yes ]; then \
+	    $(PY) -m embrik merge $(STUDY)/$(CANDIDATE)/sky130/amux4/amux4.spice $(STUDY)/$(SIMULATED)/sky130/amux4/amux4.spice; \
+	else [ "$(MERGE)" = no ]; fi
 	signoff sim studies/channel_sizing/channel_sky130.toml $(BENCHES) --schematic --corner $(CORNERS) -j $(JOBS) $(if $(AT),--at $(AT)) \
-	    -D candidate=$(CANDIDATE) -D decks=$(DECKS) --out $(STUDY)/runs/$(CANDIDATE)-$(TAG)
+	    -D candidate=$(SIMULATED) -D decks=$(DECKS) --out $(STUDY)/runs/$(CANDIDATE)-$(TAG)
 
 # One switched channel with attempt 4's lines, on the drawn channel's
 # schematic with the dummies' gates moved to ports T2D and T2BD. SET
