@@ -163,10 +163,10 @@ study-benches:
 	else rm -rf $(DECKS) && mv $(FRESH) $(DECKS); fi
 
 # The parallel fingers of each device are simulated as one instance with
-# m and mult, which loads the whole schematic six times faster in a third
-# of the memory. Corner runs are unchanged by it, and mult scales the
-# kit's mismatch as for the fingers together. MERGE=no simulates the
-# netlist as built.
+# m and mult, which loads the whole schematic six times faster in 40 %
+# of the memory. Charge at the corners moved by at most 0.4 fC with it,
+# and mult scales the kit's mismatch as for the fingers together.
+# MERGE=no simulates the netlist as built.
 MERGE     ?= yes
 SIMULATED := $(CANDIDATE)$(if $(filter yes,$(MERGE)),-merged)
 

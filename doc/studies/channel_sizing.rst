@@ -110,6 +110,8 @@ study's copies of the benches differ from benches/ in these points only.
   VDD down to 0 (SWEEP=down), for the reason of section 8.
 - Runs started after the first ones allow each bench two hours
   (``minutes = 120``) in place of signoff's 30 minutes.
+- From run a4_lines-m10 on, the candidate's schematic is simulated with
+  the parallel fingers of each device merged (section 12.4).
 
 Three decks of the study's own, in studies/channel_sizing/benches/, read
 what the benches do not. split.sp gives the share of the series
@@ -362,6 +364,9 @@ is listed (embrik:miss:ron_input_zero).
 
 Leak and supply runs met the same kind of state at ss_cold and ss_hot
 (no two solvers agreed), and those figures are missing from the tables.
+Attempt 4 found the cause (section 12.4). The kit's model of the series
+resistor's body turns negative past 7.03 V across it. ron.sp has not
+been changed since, so the case stays listed.
 
 9 Cross-check of a charge figure
 ================================
@@ -668,85 +673,217 @@ rails and TG1 reads on by the VDD/2 rule on every channel, while TG2
 stays off because T2B rises with VDD through its capacitor. Power-up was
 run at tt only and with one ramp time.
 
-12.4 Charge on the whole schematic
+12.4 The false state
+--------------------
+
+The false state of section 8 comes from the kit's model of res_xhigh_po
+and not from the circuit. The model's body resistance falls with the
+voltage across the body by the factor 1 - bp2 + bp2 sqrt(1 + (bq2 V
+E)^2), with bp2 = -0.1228, and for the series resistor (5.73 x 0.8 um)
+it reaches zero at 7.03 V and is negative beyond. Past that point the
+body drives current against its voltage, so the equations of the whole
+schematic have solutions in which a series resistor carries 8 to 9 V
+and pulls X below VSS, with its current returned through the junctions
+of TG1 and the clamps. The operating point of run a4_lines-s2b_l100 at
+ss_cold, with the inputs at VDD, held X0 at -1.38 V and OUT at -0.92 V,
+with 8.9 V across the body of the series resistor of channel 0.
+tests/test_series_body.py sweeps the kit's body alone and finds its
+current turning negative at 7.027 V, against 7.025 V by hand from the
+model's parameters.
+
+No state of amux4 in use puts more than about 2 V across a series
+resistor, so qinj.sp and supply.sp now keep the solvers off that branch.
+Each bypasses every series resistor with 1 S from its pad to X at the
+operating point, which pins X to its input, and removes the bypass
+smoothly between 10 and 30 ns of a transient. qinj.sp runs on from
+there, and supply.sp reads each state at the end of a 1 us transient. A
+state is taken only when no bypass carries more than 1 mA while held
+and no series resistor more than 0.1 V once released. In scratch runs
+on the merged a4_lines schematic (not kept), the first solver found the
+true state at ss_cold with the inputs at VDD only with the bypass. At tt
+with EN high at address 0 and the inputs at VDD/2, a bypass opened in
+one step as a switch landed on the false state again (6.8 V off), and so
+did a DC sweep that removed it in 20 steps in two of supply.sp's solvers
+(12.4 V off, in an earlier form of supply.sp whose run was not kept).
+
+A transient can reach the same branch on its own. In run a4_lines-m10
+(trapezoidal steps of at most 10 ns) the transients of ff_cold and sf
+left the rails at input 0 with every solver, and those of ss_cold,
+ff_hot and fs at VDD. In scratch runs of ff_cold at input 0 (not kept),
+X0 of an idle channel went from 0.2 uV to 5.5 V within one step of
+0.11 ns, taken after a step of 7 ns had been rejected some 3 us after an
+address change. Trapezoidal steps of at most 5, 7 or 10 ns, with or
+without damping (xmu = 0.2), a tighter reltol, fewer iterations a step
+or 1 pF on the resistor's inner nodes, and Gear steps of at most 10 ns,
+all left the rails between 0.7 and 51 us. Trapezoidal steps of at most
+4 ns ran the 10 slots through in 7.9 minutes and read 31.5 fC, and Gear
+steps of at most 2 ns in 12.9 minutes with 30.9 fC. The study's qinj
+runs from run a4_lines-g10 on use ``METHOD=gear MAXSTEP=2n``, and
+qinj.sp stops a transient as soon as an X node passes -0.3 V or 2.3 V,
+so that the next solver starts at once.
+
+From run a4_lines-m10 on, the study simulates a merged netlist
+(``MERGE=yes``, ``embrik merge``), in which the parallel fingers of each
+device are one instance with m and mult. The whole a4_lines schematic
+falls from 2457 MOSFET instances to 253, and loading it and solving one
+operating point takes 56 s and 1.4 GB, against 352 s and 3.6 GB as
+built. tests/test_merged.py holds a merged and an unmerged netlist of
+fingers to the same current and charge within 1e-6.
+
+12.5 Charge on the whole schematic
 ----------------------------------
 
-The study's qinj.sp ran on the whole a4_lines schematic with 12 us slots
-(``make study-channel CANDIDATE=a4_lines BENCHES=qinj SLOT_US=12``). The
-study's copy tries gmin stepping first, and a solver whose run leaves a
-series resistor more than 0.1 V off is followed by the next one over the
-whole transient. The first runs read the first 10 slots at inputs 0,
-VDD/2 and VDD (runs a4_lines-qinj12 and a4_lines-qinj12b, on the netlist
-before the latch capacitors and DR35's senses, whose lines and timing are
-the same on uninterrupted edges). A transient of 10 slots took 35 to 45
-minutes on one core and held 2.7 GB, and a failed solver costs a whole
-transient, so later runs read the first 2 slots (EN rising at address 0,
-then S0 rising with EN high, an address change) at one level each (runs
-a4_lines-s2_l50, a4_lines-s2_l100, a4_lines-s2b_l50 and
-a4_lines-s2b_l100, SLOTS=2 LEVELS=50 or 100, on the present netlist),
-in about 7 minutes each. The worst edge of each run that gave figures is
-listed below. Every worst figure is the address change.
+Run a4_lines-g10 read the first 10 slots of qinj.sp (EN rising at
+address 0, the eight address changes with EN high and EN falling) at
+inputs 0, VDD/2 and VDD at all seven corners, on the merged schematic
+with 12 us slots and Gear steps of at most 2 ns (``make study-channel
+CANDIDATE=a4_lines BENCHES=qinj SLOTS=10 SLOT_US=12 METHOD=gear
+MAXSTEP=2n JOBS=7 TAG=g10``). The worst edge of each corner and level
+is listed below.
 
 ==========  ===================  ===================  ===================
 Corner      Input 0              Input VDD/2          Input VDD
 ==========  ===================  ===================  ===================
-tt          no figure            26.9 fC              no state
-ss_cold     24.5 fC              no state             no state
-ss_hot      no figure            no state             no figure
-ff_hot      26.4 fC              24.3 fC              64.8 fC
-ff_cold     no figure            30.8 fC              no state
-sf          29.1 fC              26.9 fC              61.8 fC
-fs          not run              26.6 fC              no state
+tt          32.9 fC              27.0 fC              63.9 fC
+ss_cold     27.3 fC              83.1 fC              75.3 fC
+ss_hot      29.9 fC              30.0 fC              70.0 fC
+ff_hot      27.1 fC              25.1 fC              64.6 fC
+ff_cold     31.1 fC              31.0 fC              59.8 fC
+sf          31.1 fC              27.0 fC              62.4 fC
+fs          33.5 fC              26.6 fC              64.4 fC
 ==========  ===================  ===================  ===================
 
-"No state" means that every solver left a series resistor 2.6 to 15.6 V
-off, the false state of section 8, so the run ended with an error. "No
-figure" means the run was stopped while its solvers were still
-retrying. At input 0 the figures agree within 3 fC with the one-channel
-deck's opening edges (26.8, 27.4 and 26.9 fC, section 12.1), which were
-run with ideal requests, so the sequencer's own gates add little there.
-EN rising at address 0 reads 31.0 fC at ff_hot and 32.8 fC at sf with
-the input at VDD.
+Every run solved with its first solver, and each figure is the opening
+of a channel, on an address change or on EN falling. At input 0 every
+corner meets the row with at most 33.5 fC (fs), and at VDD/2 every
+corner but ss_cold with at most 31.0 fC. At VDD every corner misses, by
+up to 75.3 fC at ss_cold, and at ss_cold with the inputs at VDD/2 every
+opening edge reads 82.9 to 83.1 fC, the worst of the run (S0 rising at
+address 2), where the other corners read 25 to 31 fC. Why ss_cold at
+VDD/2 reads so much more was not found in this step. EN rising, which
+closes a channel with OUT driven just before, reads at most 19.4, 13.5
+and 39.8 fC at the three levels. The run took 106 minutes for all seven
+corners side by side, sharing the machine with the supply and CI runs,
+and each corner held at most 1.16 GB.
 
-The address change at VDD misses the row with 61.8 and 64.8 fC. On an
-address change OUT floats from the old channel's opening until the new
-channel's TG2 conducts, and it keeps both kicks, where the one-channel
-deck reads each edge from a driven OUT (29.3 to 39.3 fC at VDD). The two
-kicks have the same sign at VDD, so the lines' skew and the dummy share
-(DR38) must be set for the sum of an opening and a closing edge, which
-issue 18 takes up. The two new slots of qinj.sp (an EN pulse of 2 us and
-an address change that returns after 6 us, during the new channel's TG2
-ramp) need 16 us slots on this candidate. At input VDD no solver found an
-operating point with every resistor in range (run a4_lines-newcases),
-and the run at VDD/2 (a4_lines-newcases50) was stopped before it ended.
+Earlier runs agree with these figures. Run a4_lines-m10, the same
+netlist and decks with trapezoidal steps of at most 10 ns, completed tt
+and ss_hot at every level and five more corners at some levels. Its
+worst edge per corner and level lies within 2.2 fC of run a4_lines-g10,
+and within 5.0 fC at ss_cold with the inputs at VDD/2. On the first two
+edges at VDD/2, the merged netlist of run a4_lines-m10 reads 26.92 and
+24.70 fC at tt and ff_hot against 26.87 and 24.30 fC for the netlist as
+built (run a4_lines-s2_l50, before the bypass). The runs before the
+bypass (a4_lines-qinj12, qinj12b, s2_l50, s2_l100, s2b_l50 and s2b_l100)
+are kept in their run folders and are not repeated here.
 
-12.5 Supply
+The openings at VDD miss the row. From the runs before the bypass, the
+address change at VDD was taken for the sum of two kicks of one sign,
+an opening and a closing, kept by OUT while it floats between them. Run
+a4_lines-g10 does not bear that out. EN falling opens channel 0 with no
+channel closing after it, and reads the same as the address changes
+within 0.5 fC at tt and sf (63.9 and 62.4 fC). The opening at VDD on the
+whole schematic is therefore about twice the one-channel deck's (29.3 to
+39.3 fC at VDD, ideal requests, section 12.1), and what adds the rest
+(the sequencer's own line edges, the three idle channels on OUT or OUT
+floating after the opening) was not separated in this step.
+
+M's lowest level over all edges is -0.128 V (ss_cold, input 0), against
+-0.32 V with a fast TG1 edge in the feasibility study of the SKY130
+channel, section 8, so TG1's slow lines keep M near its level on the
+whole schematic as on one channel. The TG1 edge's share was separated
+on one channel only (section 12.1).
+
+The two slots that follow the walk (an EN pulse of 2 us, and an address
+change that returns after 6 us, during the new channel's TG2 ramp) need
+16 us slots on this candidate, and all 27 slots would take about two
+hours a level at the pace of run a4_lines-g10. Runs of them at tt with
+the inputs at VDD/2 and VDD (runs a4_lines-g27_l50 and
+a4_lines-g27_l100) were stopped before they ended, so these two edges
+are read on stand-ins only (tests/test_qinj_bench.py).
+
+12.6 Supply
 -----------
 
 The lines draw current only while they move and no reference is used, so
-the static supply is the sequencer's leakage. benches/supply.sp on the
-whole schematic (run a4_lines-supply, one core) read 3.0 to 5.0 nA at tt
-in the five states read (EN high, address 0 at every input level and
-address 1 at 0 and VDD/2), against 11.4 nA for attempt 3 at ff_hot. At
-ss_cold no two solvers agreed on an operating point with every resistor
-in range in one of the states, so that corner gave no figure. Each state
-took about five minutes, so the 24 states of one corner take about two
-hours. The run was stopped after five states of tt, a second run at
-ff_hot was stopped before its first figure, and the other corners were
-not read.
+the static supply is the sequencer's leakage. benches/supply.sp solved
+every state of six corners (run a4_lines-msupply, three corners side by
+side, 4.6 to 14.3 minutes a corner on one core, at most 1.28 GB), with
+the worst state of each listed below.
 
-12.6 What remains
+=========  ============  =================================  ============
+Corner     Worst         State                              Least
+=========  ============  =================================  ============
+tt         6.09 nA       EN low, address 3, input 0         2.95 nA
+ss_cold    10.82 nA      EN high, address 3, input 0        2.25 nA
+ss_hot     5.43 nA       EN low, address 0, input 0         2.60 nA
+ff_hot     11.60 nA      EN low, address 1, input 0         6.23 nA
+ff_cold    no figure     see below
+sf         6.15 nA       EN low, address 3, input 0         2.99 nA
+fs         8.69 nA       EN high, address 1, input VDD/2    2.93 nA
+=========  ============  =================================  ============
+
+Each state is read at the end of a 1 us transient that releases the
+bypass of section 12.4. At tt with EN high at address 0 this reads 5.020
+and 3.723 nA at inputs 0 and VDD/2, the same to 0.01 % as a plain
+operating point of that state followed by a 5 us transient, in which
+the current stays at 5.020 nA (scratch runs, not kept).
+
+At ff_cold the run read 6 of the 24 states (4.23 to 8.21 nA) and then,
+with EN high at address 2 and the inputs at 0, two solvers found
+operating points with every resistor in range that read 7.28 and 13.73
+nA. The sequencer's latches hold either state at DC, and an operating
+point cannot tell which of them a sequence reaches, so the run was
+stopped and ff_cold has no figure from supply.sp.
+
+qinj.sp now also prints the supply at the end of every slot, in the
+state that the slot's edge left, 12 us after the edge in these runs.
+After EN rises the slot ends read close to supply.sp, but after an
+address change they still carry the tail of the last replica's charge.
+A scratch run at ss_hot with the inputs at 0 and 60 us slots (not kept)
+read 11.06 uA 6 us after S0 rose, 107.2 nA at 12 us, 4.94 nA at 24 us
+and 4.52 nA at 59 us, against 4.45 nA from supply.sp with EN high at
+address 1. The largest slot end of each corner in run a4_lines-g10 is
+therefore an upper bound of the static supply, listed below with the
+state that the walk reached.
+
+=========  ==============  ================================  ==============
+Corner     Largest         Slot end                          After EN rises
+=========  ==============  ================================  ==============
+tt         21.87 nA        S0 falling at address 1, input 0  6.17 nA
+ss_cold    70.32 nA        S0 rising at address 0, input 0   7.89 nA
+ss_hot     116.94 nA       S0 rising at address 0, input 0   8.93 nA
+ff_hot     13.21 nA        S1 falling at address 3, VDD      10.18 nA
+ff_cold    9.28 nA         EN falling at address 0, input 0  7.63 nA
+sf         23.73 nA        S0 rising at address 0, input 0   6.18 nA
+fs         20.46 nA        S1 falling at address 3, input 0  6.19 nA
+=========  ==============  ================================  ==============
+
+The last column is the largest slot end after EN rises at address 0,
+over the three input levels.
+
+At ff_cold, where the replicas are fastest, the 30 slot ends read 4.57
+to 9.28 nA, which bounds the static supply there. The supply row's limit
+is 1000 nA, and the largest static figure read is 11.60 nA (ff_hot, EN
+low).
+
+12.7 What remains
 -----------------
 
-Attempt 4's lines are chosen and drawn in the builder, and on one
-channel they meet the charge row at every corner and level with at most
-46.1 fC (8 % margin, short of 20 %), but on the whole schematic an
-address change at VDD reads 61.8 and 64.8 fC. Three things stop the
-whole-schematic figures that issue 18 needs. The false state of section 8 stops qinj and
-supply at most corners and levels. The slow replicas make an address
-edge take 8 to 11 us (DR36), and each whole-schematic transient of 10
-slots takes about 40 minutes. And the skew of the TG2 lines stands in for
-a dummy share that is not half of TG2 (DR38). Issue 18 takes up all
-three, and design review DR34 asks for the plan's review before TG2 is
-sized again, because the drawn channel adds about 94 fC at VDD through
-the coupling between M and OUT.
+Attempt 4's lines are chosen and drawn in the builder. On one channel
+they meet the charge row at every corner and level with at most 46.1 fC
+(8 % margin, short of 20 %), and on the whole schematic at inputs 0 and
+VDD/2 at every corner but ss_cold, with at most 33.5 fC. The opening
+edges miss at VDD at every corner (59.8 to 75.3 fC) and at ss_cold at
+VDD/2 (83.1 fC). The supply stays under 12 nA of static current at every
+corner read. Three things are left for the second half of attempt 4. The
+openings at VDD must come down, and what the whole schematic adds to the
+one-channel figure must be found first, before the lines' skew and the
+dummy share (DR38) are set again. The slow replicas make an address edge
+take 8 to 11 us (DR36), so a 10-slot transient takes 30 to 40 minutes
+even merged. And the false state stays possible in every bench of the
+whole schematic. ron.sp still gives no figure at an input of 0 (section
+8), and supply.sp cannot tell which latch state a sequence reaches
+(section 12.6). Design review DR34 asks for the plan's review before TG2
+is sized again, because the drawn channel adds about 94 fC at VDD
+through the coupling between M and OUT.
