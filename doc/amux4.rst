@@ -224,7 +224,12 @@ carry little supply current, so they are hard to tell by the figures.
 
 Every bench therefore checks, after each operating point, that no series
 resistor carries more than 0.1 V, the drop across it being read from the
-labelled nets X0 to X3. ron.sp, ac.sp and ronmm.sp hold the open
+labelled nets X0 to X3. qinj.sp and supply.sp also bypass each series
+resistor with 1 S while the operating point is found and remove the
+bypass smoothly within the first 30 ns of a transient, and supply.sp
+reads each state at the end of 1 us (doc/studies/channel_sizing.rst,
+section 12.4). The figures of this section were read before that
+change. ron.sp, ac.sp and ronmm.sp hold the open
 channels' inputs at VDD/2 and reach each level by a DC sweep. A sweep
 point that fails the check, and every state of leak.sp and supply.sp, is
 solved by up to seven solvers in turn until two readings that pass agree

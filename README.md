@@ -89,7 +89,7 @@ Each row of the amux4 specification is measured by one ngspice deck in benches/,
 | ronmm.sp | ron_delta_ohm | Ron of every channel at VDD/2, 30 mismatch samples at tt |
 | ron_channel.sp | ron_ohm | channel_switched alone, lines held closed, input swept from 0 to VDD in three passes that narrow onto the peak |
 
-The kit's res_xhigh_po model has a body resistance that turns negative beyond about 7 V across it, so an operating point of the whole block can settle with a resistor node far outside the rails, most often when an open channel's input sits near VDD. The decks therefore check after every operating point that no series resistor carries more than 0.1 V. ron.sp, ac.sp and ronmm.sp keep the open channels' inputs at VDD/2 and reach each level by a DC sweep, and leak.sp and supply.sp, whose rows set every input to one level, accept a state only when two solvers that pass the check agree within 1 %. A deck that finds no such state stops with an error line, so the run gives no figure. Each deck's measurement is compared with hand figures on behavioural stand-ins in tests/test_*_bench.py. ron_channel.sp uses the same check on node X of the drawn channel, which carries a bare label for it.
+The kit's res_xhigh_po model has a body resistance that turns negative beyond about 7 V across it, so an operating point of the whole block can settle with a resistor node far outside the rails, most often when an open channel's input sits near VDD. The decks therefore check after every operating point that no series resistor carries more than 0.1 V. ron.sp, ac.sp and ronmm.sp keep the open channels' inputs at VDD/2 and reach each level by a DC sweep, and leak.sp and supply.sp, whose rows set every input to one level, accept a state only when two solvers that pass the check agree within 1 %. qinj.sp and supply.sp also bypass each series resistor while the operating point is found and remove the bypass smoothly over the first 30 ns of a transient, supply.sp reading each state at the end of 1 us, and both stop a transient as soon as an X node leaves the rails (doc/studies/channel_sizing.rst, section 12.4). qinj.sp prints the supply at the end of every slot as well. A deck that finds no such state stops with an error line, so the run gives no figure. Each deck's measurement is compared with hand figures on behavioural stand-ins in tests/test_*_bench.py. ron_channel.sp uses the same check on node X of the drawn channel, which carries a bare label for it.
 
 CI runs qinj.sp over the first 10 of its 27 slots (EN rising and falling at address 0, and the eight address changes with EN high) and ac.sp at 0, VDD/2 and VDD beside the Ron peak. The edges left out are the address changes with EN low, the EN edges at addresses 1 to 3, an EN pulse shorter than the closing sequence and an address change that returns while the new channel's TG2 lines move. qinj.sp also prints the lowest and highest level of the four M nodes in each edge's window. `make characterise` runs both over their full sweeps (all 27 slots, every tenth of VDD) on the extracted block, with results in build/characterise/.
 
