@@ -164,8 +164,9 @@ study-benches:
 
 # The parallel fingers of each device are simulated as one instance with
 # m and mult, which loads the whole schematic six times faster in 40 %
-# of the memory. Charge at the corners moved by at most 0.4 fC with it,
-# and mult scales the kit's mismatch as for the fingers together.
+# of the memory. Charge at the corners moved by at most 0.4 fC with it.
+# The kit divides a device's mismatch by the square root of mult, so a
+# mismatch run draws one sample for the fingers together.
 # MERGE=no simulates the netlist as built.
 MERGE     ?= yes
 SIMULATED := $(CANDIDATE)$(if $(filter yes,$(MERGE)),-merged)
@@ -173,7 +174,7 @@ SIMULATED := $(CANDIDATE)$(if $(filter yes,$(MERGE)),-merged)
 study-channel: setup study-benches
 	$(PY) -m embrik build --out $(STUDY)/$(CANDIDATE) studies/channel_sizing/candidates/$(CANDIDATE).yaml
 	if [ "$(MERGE)" = yes ]; then \
-	    $(PY) -m embrik merge $(STUDY)/$(CANDIDATE)/sky130/amux4/amux4.spice $(STUDY)/$(SIMULATED)/sky130/amux4/amux4.spice; \
+	    $(PY) -m embrik merge --kit sky130 $(STUDY)/$(CANDIDATE)/sky130/amux4/amux4.spice $(STUDY)/$(SIMULATED)/sky130/amux4/amux4.spice; \
 	else [ "$(MERGE)" = no ]; fi
 	signoff sim studies/channel_sizing/channel_sky130.toml $(BENCHES) --schematic --corner $(CORNERS) -j $(JOBS) $(if $(AT),--at $(AT)) \
 	    -D candidate=$(SIMULATED) -D decks=$(DECKS) --out $(STUDY)/runs/$(CANDIDATE)-$(TAG)

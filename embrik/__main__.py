@@ -18,6 +18,7 @@ def main(argv=None):
     plot_command = commands.add_parser("plot", help="PNG picture of each built layout")
     plot_command.add_argument("descriptions", nargs="+")
     merge_command = commands.add_parser("merge", help="simulation netlist with parallel fingers merged")
+    merge_command.add_argument("--kit", required=True, help="kit whose MOSFET models are merged")
     merge_command.add_argument("source")
     merge_command.add_argument("target")
     folder_command = commands.add_parser("folder", help="build folder of each description")
@@ -27,7 +28,7 @@ def main(argv=None):
     if arguments.command == "build":
         return build.main(arguments.descriptions, arguments.out)
     if arguments.command == "merge":
-        return merged.main([arguments.source, arguments.target])
+        return merged.main([arguments.kit, arguments.source, arguments.target])
     if arguments.command == "folder":
         return build.folder_main(arguments.descriptions, arguments.drawn)
     return build.plot_main(arguments.descriptions)

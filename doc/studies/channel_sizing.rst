@@ -682,14 +682,16 @@ voltage across the body by the factor 1 - bp2 + bp2 sqrt(1 + (bq2 V
 E)^2), with bp2 = -0.1228, and for the series resistor (5.73 x 0.8 um)
 it reaches zero at 7.03 V and is negative beyond. Past that point the
 body drives current against its voltage, so the equations of the whole
-schematic have solutions in which a series resistor carries 8 to 9 V
-and pulls X below VSS, with its current returned through the junctions
-of TG1 and the clamps. The operating point of run a4_lines-s2b_l100 at
-ss_cold, with the inputs at VDD, held X0 at -1.38 V and OUT at -0.92 V,
-with 8.9 V across the body of the series resistor of channel 0.
+schematic have solutions in which a series resistor carries 8 to 9 V and
+pulls X below VSS, with its current returned through the junctions of
+TG1 and the clamps. An operating point of the netlist and deck of run
+a4_lines-s2b_l100 at ss_cold, with the inputs at VDD, solved again alone
+(scratch run, not kept), held X0 at -1.38 V and OUT at -0.92 V, with 8.9
+V across the body of the series resistor of channel 0.
 tests/test_series_body.py sweeps the kit's body alone and finds its
 current turning negative at 7.027 V, against 7.025 V by hand from the
-model's parameters.
+model's parameters, as printed by ``pytest -s
+tests/test_series_body.py`` on 2026-12-26.
 
 No state of amux4 in use puts more than about 2 V across a series
 resistor, so qinj.sp and supply.sp now keep the solvers off that branch.
@@ -723,12 +725,13 @@ qinj.sp stops a transient as soon as an X node passes -0.3 V or 2.3 V,
 so that the next solver starts at once.
 
 From run a4_lines-m10 on, the study simulates a merged netlist
-(``MERGE=yes``, ``embrik merge``), in which the parallel fingers of each
-device are one instance with m and mult. The whole a4_lines schematic
-falls from 2457 MOSFET instances to 253, and loading it and solving one
-operating point takes 56 s and 1.4 GB, against 352 s and 3.6 GB as
-built. tests/test_merged.py holds a merged and an unmerged netlist of
-fingers to the same current and charge within 1e-6.
+(``MERGE=yes``, ``embrik merge --kit sky130``), in which the parallel
+fingers of each device are one instance with m and mult. The whole
+a4_lines schematic falls from 2457 MOSFET instances to 253, and loading
+it and solving one operating point takes 56 s and 1.4 GB, against 352 s
+and 3.6 GB as built, at ss_cold on one core (scratch runs, not kept).
+tests/test_merged.py holds a merged and an unmerged netlist of fingers
+to the same current and charge within 1e-6.
 
 12.5 Charge on the whole schematic
 ----------------------------------

@@ -3,11 +3,10 @@
 #----------------------------------------------------------------------
 
 import os
-import re
 import sys
 from pathlib import Path
 
-MOSFET = re.compile(r"^sky130_fd_pr__[np]fet_\w+$")
+from embrik.kits import KitError, load_kit
 
 # parameters that follow a device's drain and source
 SIDED = (("ad", "as"), ("pd", "ps"), ("nrd", "nrs"), ("sa", "sb"))
@@ -34,6 +33,8 @@ def parse_instance(number, line):
     """Name, nodes, model and parameters of an X line of a four-terminal device."""
     words = line.split()
     positional = [word for word in words[1:] if "=" not in word]
+    if not positional:
+        raise NetlistError(f"line {number}: {words[0]} names no model")
     settings = [word for word in words[1:] if "=" in word]
     if words[1:len(positional) + 1] != positional:
         raise NetlistError(f"line {number}: a node follows a parameter")
@@ -65,8 +66,12 @@ def oriented(nodes, params):
     return (source, gate, drain, body), swapped
 
 
-def merge(text):
-    """Netlist text with identical parallel MOSFET instances written once with m and mult.
+def mosfet_models(kit):
+    return {device.model for device in kit.devices.values() if device.kind in ("nmos", "pmos")}
+
+
+def merge(text, models):
+    """Netlist text with identical parallel instances of the MOSFET models written once with m and mult.
 
     Returns the text and the count of instances before and after."""
     output = []
@@ -101,7 +106,7 @@ def merge(text):
             output.append(line)
             continue
         name, nodes, model, params = parse_instance(number, line)
-        if not MOSFET.match(model):
+        if model not in models:
             output.append(line)
             continue
         if len(nodes) != 4:
@@ -125,13 +130,13 @@ def merge(text):
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    if len(argv) != 2:
-        print("usage: embrik merge SOURCE TARGET", file=sys.stderr)
+    if len(argv) != 3:
+        print("usage: embrik merge KIT SOURCE TARGET", file=sys.stderr)
         return 2
-    source, target = map(Path, argv)
+    kit_name, source, target = argv[0], Path(argv[1]), Path(argv[2])
     try:
-        text, before, after = merge(source.read_text())
-    except (OSError, NetlistError) as error:
+        text, before, after = merge(source.read_text(), mosfet_models(load_kit(kit_name)))
+    except (OSError, NetlistError, KitError) as error:
         print(f"error: {source}: {error}", file=sys.stderr)
         return 1
     if before == 0:

@@ -95,4 +95,4 @@ CI runs qinj.sp over the first 10 of its 27 slots (EN rising and falling at addr
 
 ## 8 Channel sizing study
 
-The channel of amux4 is sized on schematics before it is drawn (doc/studies/channel_sizing.rst). Each candidate is a description in studies/channel_sizing/candidates/ of the amux4_switched builder, named amux4 so that the benches take it unchanged, and is built into its own folder. studies/channel_sizing/channel_sky130.toml holds the candidates as schematic-only cells with the locked corners and rows, and `make study-channel CANDIDATE=NAME` runs the benches on the candidate's schematic with `signoff sim --schematic`. The variables CORNERS, BENCHES, JOBS and TAG choose what is run and where the results go (build/studies/channel_sizing/runs/). The study's copy of qinj.sp reads the four body lines of each channel as well and has 8 us slots, SLOTS sets how many of its 24 edges are read, FORM=sizing reads ron and ac on channel 0 alone, and SWEEP=down runs the ron and ac sweeps from VDD to 0. The study's own decks in studies/channel_sizing/benches/ split Ron into its parts (split.sp), read the settling of the switched wells (wells.sp) and time the TG2 lines (edges.sp), each with stand-in tests in tests/. By default the candidate's schematic is simulated with the parallel fingers of each device merged into one instance with m and mult (`embrik merge SOURCE TARGET`, MERGE=no turns it off), which makes no difference at the corners and cuts a whole a4_lines run from about 2.7 GB to about 1.1 GB, so JOBS must still leave memory for every run at once. studies/channel_sizing/channel_drawn_sky130.toml runs the drawn channel alone, with ron_channel.sp and the study's one-channel leakage and charge decks (studies/channel_sizing/benches/leak_channel.sp and qinj_channel.sp, lines driven by ideal ramps), through `signoff sim`, on its schematic with `--schematic` or on its extraction without. The charge deck takes about 16 minutes a corner on one core on the extraction, because of its 23073 wiring resistors, and seconds on the schematic. Attempt 4's lines are compared on one channel by `make study-lines`, which runs studies/channel_sizing/benches/lines_fixed.sp and lines_paired.sp on the drawn channel's schematic with its dummies' gates moved to ports of their own (studies/channel_sizing/lines_sky130.toml), with SET taking parameter changes of the decks as NAME=VALUE pairs. Candidate a4_lines closes in about 4 us and opens in about 4.6 us, so its qinj runs use SLOT_US=12 (slots of 12 us, 8 by default), and DURING, PULSE and LEVELS set the two late qinj slots' times and the input levels read. METHOD and MAXSTEP set qinj's integration (trapezoidal with steps of at most 10 ns by default), and the whole-schematic runs of attempt 4 use METHOD=gear MAXSTEP=2n, because longer trapezoidal steps can land a series resistor on the kit's negative body (doc/studies/channel_sizing.rst, section 12.4). The study's power-up bench (studies/channel_sizing/benches/powerup.sp, bench powerup of channel_sky130.toml) ramps VDD with EN low and high and fails when a channel conducts before its sequence allows. None of this runs in CI.
+The channel of amux4 is sized on schematics before it is drawn (doc/studies/channel_sizing.rst). Each candidate is a description in studies/channel_sizing/candidates/ of the amux4_switched builder, named amux4 so that the benches take it unchanged, and is built into its own folder. studies/channel_sizing/channel_sky130.toml holds the candidates as schematic-only cells with the locked corners and rows, and `make study-channel CANDIDATE=NAME` runs the benches on the candidate's schematic with `signoff sim --schematic`. The variables CORNERS, BENCHES, JOBS and TAG choose what is run and where the results go (build/studies/channel_sizing/runs/). The study's copy of qinj.sp reads the four body lines of each channel as well and has 8 us slots, SLOTS sets how many of its 24 edges are read, FORM=sizing reads ron and ac on channel 0 alone, and SWEEP=down runs the ron and ac sweeps from VDD to 0. The study's own decks in studies/channel_sizing/benches/ split Ron into its parts (split.sp), read the settling of the switched wells (wells.sp) and time the TG2 lines (edges.sp), each with stand-in tests in tests/. By default the candidate's schematic is simulated with the parallel fingers of each device merged into one instance with m and mult (`embrik merge --kit sky130 SOURCE TARGET`, MERGE=no turns it off), which makes no difference at the corners and cuts a whole a4_lines run from about 2.7 GB to about 1.1 GB, so JOBS must still leave memory for every run at once. studies/channel_sizing/channel_drawn_sky130.toml runs the drawn channel alone, with ron_channel.sp and the study's one-channel leakage and charge decks (studies/channel_sizing/benches/leak_channel.sp and qinj_channel.sp, lines driven by ideal ramps), through `signoff sim`, on its schematic with `--schematic` or on its extraction without. The charge deck takes about 16 minutes a corner on one core on the extraction, because of its 23073 wiring resistors, and seconds on the schematic. Attempt 4's lines are compared on one channel by `make study-lines`, which runs studies/channel_sizing/benches/lines_fixed.sp and lines_paired.sp on the drawn channel's schematic with its dummies' gates moved to ports of their own (studies/channel_sizing/lines_sky130.toml), with SET taking parameter changes of the decks as NAME=VALUE pairs. Candidate a4_lines closes in about 4 us and opens in about 4.6 us, so its qinj runs use SLOT_US=12 (slots of 12 us, 8 by default), and DURING, PULSE and LEVELS set the two late qinj slots' times and the input levels read. METHOD and MAXSTEP set qinj's integration (trapezoidal with steps of at most 10 ns by default), and the whole-schematic runs of attempt 4 use METHOD=gear MAXSTEP=2n, because longer trapezoidal steps can land a series resistor on the kit's negative body (doc/studies/channel_sizing.rst, section 12.4). The study's power-up bench (studies/channel_sizing/benches/powerup.sp, bench powerup of channel_sky130.toml) ramps VDD with EN low and high and fails when a channel conducts before its sequence allows. None of this runs in CI.
