@@ -107,7 +107,10 @@ LEVELS    ?= 0 50 100
 JOBS      ?= 2
 TAG       ?= all
 AT        ?=
-LINES     := $(foreach channel,0 1 2 3,$(foreach line,sh shb t1 t1b t2 t2b brb br bc bcb,$(line)_$(channel)))
+# A candidate with a split TG2 has TG2a's two lines as well
+SPLIT     := $(if $(shell grep -s '^  tg2a_n:' studies/channel_sizing/candidates/$(CANDIDATE).yaml),split,single)
+STAGE_LINES := sh shb t1 t1b $(if $(filter split,$(SPLIT)),t2a t2ab) t2 t2b brb br bc bcb
+LINES     := $(foreach channel,0 1 2 3,$(foreach line,$(STAGE_LINES),$(line)_$(channel)))
 
 # Source stepping fails on the switched-body schematic only after
 # minutes, so qinj tries gmin stepping first. The sizing form reads ron
@@ -115,26 +118,22 @@ LINES     := $(foreach channel,0 1 2 3,$(foreach line,sh shb t1 t1b t2 t2b brb b
 # are one netlist repeated.
 FORM      ?= full
 
-# SWEEP=down runs the DC sweeps of ron and ac from VDD to 0, because on
-# these schematics every solver can land on a false state at an input of
-# 0 when a sweep starts there.
-SWEEP     ?= up
-
 # METHOD=gear with MAXSTEP=2n integrates qinj's whole-schematic runs,
 # whose trapezoidal steps of 10 ns can land a series resistor on the
 # kit's negative body after a rejected step.
 METHOD    ?= trap
 MAXSTEP   ?= 10n
-DECKS     := $(STUDY)/benches-$(FORM)-$(SLOTS)-$(SWEEP)-$(SLOT_US)us-$(DURING)-$(PULSE)-$(subst $(space),_,$(LEVELS))-$(METHOD)-$(MAXSTEP)
+DECKS     := $(STUDY)/benches-$(SPLIT)-$(FORM)-$(SLOTS)-$(SLOT_US)us-$(DURING)-$(PULSE)-$(subst $(space),_,$(LEVELS))-$(METHOD)-$(MAXSTEP)
 FRESH     := $(DECKS).$(shell mktemp -u XXXXXXXX | tr -dc A-Za-z0-9)
 
 study-benches:
 	rm -rf $(FRESH) && mkdir -p $(FRESH)
-	cp benches/*.sp $(FRESH)/
-	sed -i 's/^set lines = ( sh_0 .* )$$/set lines = ( $(LINES) )/' $(FRESH)/qinj.sp
+	cp benches/*.sp studies/channel_sizing/benches/stages.sp $(FRESH)/
+	sed -i 's/^set lines = ( sh_0 .* )$$/set lines = ( $(LINES) )/' $(FRESH)/qinj.sp $(FRESH)/qinj_edge.sp
+	grep -q '^set lines = ( $(LINES) )$$' $(FRESH)/qinj_edge.sp
 	sed -i 's/^set slots = 10$$/set slots = $(SLOTS)/' $(FRESH)/qinj.sp
 	sed -i 's/^\.param slot = 1\.25u$$/.param slot = $(SLOT_US)u/; s/^set slot = 1\.25e-6$$/set slot = $(SLOT_US)e-6/' $(FRESH)/qinj.sp
-	grep -q '^set lines = ( sh_0 shb_0 t1_0 t1b_0 t2_0 t2b_0 brb_0 ' $(FRESH)/qinj.sp
+	grep -q '^set lines = ( $(LINES) )$$' $(FRESH)/qinj.sp
 	grep -q '^set slots = $(SLOTS)$$' $(FRESH)/qinj.sp
 	grep -q '^\.param slot = $(SLOT_US)u$$' $(FRESH)/qinj.sp
 	grep -q '^set slot = $(SLOT_US)e-6$$' $(FRESH)/qinj.sp
@@ -149,10 +148,6 @@ study-benches:
 	grep -q '^                tran 1n \$$stop 0 $(MAXSTEP)$$' $(FRESH)/qinj.sp
 	sed -i 's/^set worst = 0$$/option method=$(METHOD)\nset worst = 0/' $(FRESH)/qinj.sp
 	grep -q '^option method=$(METHOD)$$' $(FRESH)/qinj.sp
-	if [ "$(SWEEP)" = down ]; then \
-	    sed -i 's/^    dc Vlevel 0 1 0.01$$/    dc Vlevel 1 0 -0.01/' $(FRESH)/ron.sp $(FRESH)/ac.sp; \
-	    grep -q '^    dc Vlevel 1 0 -0.01$$' $(FRESH)/ron.sp && grep -q '^    dc Vlevel 1 0 -0.01$$' $(FRESH)/ac.sp; \
-	else [ "$(SWEEP)" = up ]; fi
 	if [ "$(FORM)" = sizing ]; then \
 	    sed -i 's/^foreach channel 0 1 2 3$$/foreach channel 0/' $(FRESH)/ron.sp $(FRESH)/ac.sp; \
 	    grep -q '^foreach channel 0$$' $(FRESH)/ron.sp && grep -q '^foreach channel 0$$' $(FRESH)/ac.sp; \
@@ -171,36 +166,56 @@ study-benches:
 MERGE     ?= yes
 SIMULATED := $(CANDIDATE)$(if $(filter yes,$(MERGE)),-merged)
 
+# Every deck of a candidate's run carries limiters across the bodies of
+# its res_xhigh_po resistors (embrik limiters), which carry nothing below
+# 3 V and keep the solvers off the bodies' negative branch.
+LIMITED   := $(STUDY)/$(SIMULATED)/decks-$(TAG)
+
 study-channel: setup study-benches
 	$(PY) -m embrik build --out $(STUDY)/$(CANDIDATE) studies/channel_sizing/candidates/$(CANDIDATE).yaml
 	if [ "$(MERGE)" = yes ]; then \
 	    $(PY) -m embrik merge --kit sky130 $(STUDY)/$(CANDIDATE)/sky130/amux4/amux4.spice $(STUDY)/$(SIMULATED)/sky130/amux4/amux4.spice; \
 	else [ "$(MERGE)" = no ]; fi
+	$(PY) -m embrik limiters $(STUDY)/$(SIMULATED)/sky130/amux4/amux4.spice $(STUDY)/$(SIMULATED)/limiters.sp
+	rm -rf $(LIMITED) && cp -r $(DECKS) $(LIMITED)
+	for deck in $(LIMITED)/*.sp; do \
+	    sed -i "/^\.control$$/e cat $(STUDY)/$(SIMULATED)/limiters.sp" $$deck; \
+	    grep -q '^Blimit0 ' $$deck; \
+	done
 	signoff sim studies/channel_sizing/channel_sky130.toml $(BENCHES) --schematic --corner $(CORNERS) -j $(JOBS) $(if $(AT),--at $(AT)) \
-	    -D candidate=$(SIMULATED) -D decks=$(DECKS) --out $(STUDY)/runs/$(CANDIDATE)-$(TAG)
+	    -D candidate=$(SIMULATED) -D decks=$(LIMITED) --out $(STUDY)/runs/$(CANDIDATE)-$(TAG)
 
-# One switched channel with attempt 4's lines, on the drawn channel's
-# schematic with the dummies' gates moved to ports T2D and T2BD. SET
-# takes parameter changes of the decks as NAME=VALUE pairs.
-LINES_DIR    := $(STUDY)/lines
+# One switched channel with attempt 4's lines, on a channel's schematic
+# with the dummies' gates moved to ports T2D and T2BD. CHANNEL names the
+# channel's description, and each TAG has its own folder. SET takes
+# parameter changes of the decks as NAME=VALUE pairs, and COMP puts a
+# MIM capacitor of that side (um) from OUT to T2 in lines_fixed.sp.
+CHANNEL      ?= cells/sky130/channel_switched.yaml
+COMP         ?=
+LINES_DIR    := $(STUDY)/lines-$(TAG)
 LINE_BENCHES ?= lines_fixed lines_paired
 SET          ?=
 
-study-lines: cells
-	rm -rf $(LINES_DIR)/channel_switched $(LINES_DIR)/benches
-	mkdir -p $(LINES_DIR)/channel_switched $(LINES_DIR)/benches
+study-lines: setup
+	rm -rf $(LINES_DIR) && mkdir -p $(LINES_DIR)/channel_switched $(LINES_DIR)/benches
+	$(PY) -m embrik build --out $(LINES_DIR)/built $(CHANNEL)
 	sed -e 's/^\(\.subckt channel_switched\(_tswitch\)\{0,1\} .*\) VDD VSS$$/\1 T2D T2BD VDD VSS/' \
 	    -e '/^Xdummy_n_f/s/ T2B / T2BD /' -e '/^Xdummy_p_f/s/ T2 / T2D /' \
 	    -e 's/^\(Xts .*\) VDD VSS channel_switched_tswitch$$/\1 T2D T2BD VDD VSS channel_switched_tswitch/' \
-	    build/sky130/channel_switched/channel_switched.spice > $(LINES_DIR)/channel_switched/channel_switched.spice
+	    $(LINES_DIR)/built/sky130/channel_switched/channel_switched.spice > $(LINES_DIR)/channel_switched/channel_switched.spice
 	grep -q '^Xts .* T2D T2BD VDD VSS channel_switched_tswitch$$' $(LINES_DIR)/channel_switched/channel_switched.spice
 	cp studies/channel_sizing/benches/lines_*.sp $(LINES_DIR)/benches/
+	if [ -n "$(COMP)" ]; then \
+	    sed -i 's/^\(Xc2b .*\)$$/\1\nXcomp  out  t2   sky130_fd_pr__cap_mim_m3_1 w=$(COMP) l=$(COMP)/' $(LINES_DIR)/benches/lines_fixed.sp; \
+	    grep -q '^Xcomp  out  t2   sky130_fd_pr__cap_mim_m3_1 w=$(COMP) l=$(COMP)$$' $(LINES_DIR)/benches/lines_fixed.sp; \
+	fi
 	for pair in $(SET); do \
 	    name=$${pair%%=*}; value=$${pair#*=}; \
 	    sed -i "s/^\.param $$name \( *\)= .*/.param $$name \1= $$value/" $(LINES_DIR)/benches/lines_*.sp; \
+	    grep -q "^\.param $$name *= $$value$$" $(LINES_DIR)/benches/lines_fixed.sp; \
 	done
 	signoff sim studies/channel_sizing/lines_sky130.toml $(LINE_BENCHES) --schematic --corner $(CORNERS) -j $(JOBS) \
-	    -D decks=$(LINES_DIR)/benches --out $(STUDY)/runs/lines-$(TAG)
+	    -D lines=$(LINES_DIR) --out $(STUDY)/runs/lines-$(TAG)
 
 clean:
 	rm -rf build

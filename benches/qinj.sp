@@ -284,8 +284,11 @@ foreach percent 0 50 100
             echo "m_low_{$name}_level{$percent}_v = $low"
             echo "m_high_{$name}_level{$percent}_v = $high"
 
-            * supply at the end of the slot, in the state that the edge left
-            meas tran settled_idd find i(Vdd) at=$&bound
+            * Supply over the last microsecond of the slot, in the state that
+            * the edge left. Trapezoidal steps ring i(Vdd) from point to
+            * point by microamps, so a single point is not read.
+            let from = bound - 1e-6
+            meas tran settled_idd avg i(Vdd) from=$&from to=$&bound
             let supply = -settled_idd * 1e9
             set supply = $&supply
             echo "slot_idd_{$name}_level{$percent}_na = $supply"

@@ -14,8 +14,10 @@ more cases, two of which were run as short schematic decks on SKY130.
 Later reviews found DR12 to DR16 in the revised plan, DR17 to DR21 in the
 SG13G2 guard with tracking off-gates, DR22 to DR26 in the SKY130
 switched-body sequencer of step 6 and DR27 to DR33 in its matched TG2
-lines, the drawn switched channel gave DR34, and attempt 4's lines DR35 to
-DR39. The project stands at step 7 of the architecture, section 8. The
+lines, the drawn switched channel gave DR34, attempt 4's lines DR35 to
+DR39, and the review of the shunt's rate and of DR34 DR40 to DR48, which
+split TG2 at a held node G (DR46). The project stands at step 7 of the
+architecture, section 8. The
 tswitch, channel and amux4 cells of attempt 1 are drawn and pass DRC, LVS
 and extraction in the sign-off runs, with the size cases of step 4, and
 every bench of step 5 runs on the extracted amux4. The switched-body
@@ -920,3 +922,116 @@ extraction, or SG13G2. Its five findings are listed in Table 11.
        small capacitor on each TG1 line would add margin.
      - The study's lines_fixed.sp figures of M's lowest level and the
        ramp times (run lines-a4).
+
+9 Review of the shunt's rate and of DR34
+========================================
+
+Run a4_lines-stages100 (studies/channel_sizing/benches/stages.sp, which
+prints OUT's move at each line crossing of channel 0) placed the largest
+excursion of every opening at VDD on the whole a4_lines schematic about
+1 ns after the shunt's line crosses VDD/2, at 63.8 fC (tt), 75.1 fC
+(ss_cold) and 64.6 fC (ff_hot). The excursion is a spike, because OUT
+keeps -5.6 fC of it at ss_cold by the end of the slot. Two changes were
+put to one reviewer with no part in the design, who received the
+request, the plan and a one-page description. Change A gave the shunt
+slow RC lines like TG1's. Change B held M, or a node G of a split TG2,
+at OUT's level by a follower when the channel opens, against DR34. The
+reviewer ran short decks of bare SKY130 devices with ideal ramps. It did
+not simulate the sequencer, a channel of the builder, amux4 or an
+extraction. Its findings are listed in Table 12.
+
+.. list-table:: Table 12. Findings DR40 to DR48
+   :header-rows: 1
+   :widths: 6 34 9 29 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - DR40
+     - Change A leaves DR34. With 47.5 fF from M to OUT and M falling
+       from VDD, OUT keeps 85.2 fC at tt whether M falls in 2 ns or in
+       300 ns (76.7 fC at ss_cold, 93.7 fC at ff_hot with a 2 ns fall).
+       The slow shunt costs four MIM capacitors a channel and a longer
+       sequence.
+     - serious
+     - Change A is not taken. On the a4_lines schematic it did halve
+       the opening at VDD (candidate a4_shunt, 31.3 fC against 63.8 fC
+       at tt, run a4_shunt-stages), but the split TG2 of DR46 removes
+       the spike as well as DR34.
+     - Runs a4_lines-stages100 and a4_shunt-stages.
+   * - DR41
+     - The cause of the spike was not found on bare devices: an ideal
+       2 ns fall of M kicks TG2's bodies by -25 mV and 1.78 V and OUT by
+       0.13 fC, against bodies at -0.46 V and 1.44 V on the schematic.
+     - minor
+     - None needed once DR46 is taken, because M no longer faces OUT.
+     - The charge of the split candidate on its whole schematic
+       (channel sizing study, section 13).
+   * - DR42
+     - Change A's replica would be 9.2 times its line's RC and add
+       about 6 us to an address edge.
+     - minor
+     - Not applicable, because change A is not taken.
+     - None.
+   * - DR43
+     - With change A, the keeper of the shunt's line must hold the shunt
+       on with EN low and at power-up, or M floats (about -58 dB of
+       isolation by hand).
+     - minor
+     - Not applicable, because change A is not taken.
+     - None.
+   * - DR44
+     - Change B with M on the guard. An open TG1 PMOS (1400 um at
+       L 0.15 um) with the full supply across it leaks 64 uA a channel at
+       ff_hot and 4.9 uA at ff, 27 C, which the follower would have to
+       carry, far beyond the 1 uA supply row.
+     - serious
+     - M is not guarded.
+     - None needed.
+   * - DR45
+     - Change B with only G guarded. By hand the follower carries TG2a's
+       leakage (about 0.8 nA a channel at ff_hot), may sit 50 to 100 mV
+       off OUT, costs about 100 to 200 nA of supply, and needs
+       complementary inputs to follow 0 to VDD at ss_cold, with a likely
+       dead zone near mid-supply.
+     - minor
+     - Not taken, because DR46 needs no follower.
+     - None.
+   * - DR46
+     - Proposal. Split TG2 into TG2a from M to G and TG2b from G to OUT,
+       keep M's shunt to VSS, and hold G by a MIM capacitor to VSS alone.
+       With 47.5 fF from M to G and from G to OUT, the reviewer's deck
+       read 36 fC at tt with G on its junctions alone, and 3.6, 4.0 and
+       3.3 fC with 1 pF on G at tt, ff_hot and ss_cold. TG2a closes
+       before TG2b and opens after it. TG2's halves in series raise ron,
+       and G's capacitance adds about 3 ns to the 32 ns bandwidth budget.
+     - serious
+     - Taken as attempt 4's second half (channel sizing study, section
+       13): the builder splits TG2 where a description names tg2a_n and
+       tg2a_p, with a sixth stage tg2a between tg1 and tg2, TG2a's wells
+       following M and TG2b's following G, and g_c from G to VSS.
+     - tests/test_amux4_switched.py (split netlist, wells, sequence at
+       switch level) and the study's runs of the split candidate.
+   * - DR47
+     - DR34's figure of about 23 um for TG2 does not follow from its own
+       numbers: at 0.074 fF per um and 5.9 fF of wiring, about 262 um
+       meets 50 fC at 1.98 V (about 193 um with 20 % margin, about
+       104 um if the 13 fC before the shunt counts too), and 47.5 fF
+       times 1.98 V is 94 fC, not the 117 fC read on the extraction.
+     - minor
+     - DR34's conclusion stands for the drawn channel, whose 47.5 fF is
+       measured, and DR46 removes the coupling's cause. The per-um basis
+       is recomputed from the extraction when the split channel is
+       drawn (step 7).
+     - The extracted split channel in issue 19.
+   * - DR48
+     - With a shunt to VSS, an open channel whose input is at VDD draws
+       about 64 uA from its pad at ff_hot through TG1's PMOS (1400 um at
+       L 0.15 um). No row of the specification covers the input current.
+     - minor
+     - None in this change. It is a property of every attempt with a
+       minimum-length TG1 and is stated in the datasheet when amux4 is
+       drawn.
+     - Not yet covered.

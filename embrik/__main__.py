@@ -6,7 +6,7 @@ import argparse
 import sys
 
 from embrik import build
-from embrik.views import merged
+from embrik.views import limiters, merged
 
 
 def main(argv=None):
@@ -21,6 +21,9 @@ def main(argv=None):
     merge_command.add_argument("--kit", required=True, help="kit whose MOSFET models are merged")
     merge_command.add_argument("source")
     merge_command.add_argument("target")
+    limit_command = commands.add_parser("limiters", help="testbench limiters across resistor bodies")
+    limit_command.add_argument("source")
+    limit_command.add_argument("target")
     folder_command = commands.add_parser("folder", help="build folder of each description")
     folder_command.add_argument("descriptions", nargs="+")
     folder_command.add_argument("--drawn", action="store_true", help="only cells that have a layout")
@@ -29,6 +32,8 @@ def main(argv=None):
         return build.main(arguments.descriptions, arguments.out)
     if arguments.command == "merge":
         return merged.main([arguments.kit, arguments.source, arguments.target])
+    if arguments.command == "limiters":
+        return limiters.main([arguments.source, arguments.target])
     if arguments.command == "folder":
         return build.folder_main(arguments.descriptions, arguments.drawn)
     return build.plot_main(arguments.descriptions)

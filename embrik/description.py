@@ -207,7 +207,7 @@ def load(path):
         check_roles(path, data["cell"], devices, roles)
 
     # closing order of the sequencer stages, for cells that take one
-    stages = builder_stages(data["cell"])
+    stages = builder_stages(data["cell"], devices)
     sequence = data.get("sequence")
     if sequence is not None:
         check_sequence(path, data["cell"], sequence, stages)
@@ -228,7 +228,15 @@ def builder_roles(cell):
     return None if builder is None else builder.DEVICES
 
 
-def builder_stages(cell):
-    """Sequencer stages of a builder, or None for a cell without them."""
+def builder_stages(cell, devices=()):
+    """Sequencer stages of a builder for these devices, or None for a cell without them.
+
+    A stage that the builder lists as optional belongs to the sequencer
+    only when the description names the device that brings it."""
     from embrik.cells import BUILDERS
-    return getattr(BUILDERS.get(cell), "STAGES", None)
+    builder = BUILDERS.get(cell)
+    stages = getattr(builder, "STAGES", None)
+    if stages is None:
+        return None
+    optional = getattr(builder, "OPTIONAL_STAGES", {})
+    return [stage for stage in stages if stage not in optional or optional[stage] in devices]

@@ -135,6 +135,33 @@ def test_isolation_just_past_the_row(tmp_path, target_db):
 
 
 #----------------------------------------------------------------------
+# Gate lines
+#----------------------------------------------------------------------
+
+# sh_0 off its rail by the same amount whichever channel is closed
+@pytest.mark.parametrize("volts, passes", [(0.09, True), (0.11, False)])
+def test_gate_line_just_past_its_bound(tmp_path, volts, passes):
+    stand_in = with_text(tmp_path, "resistive.sp", "Bsh_0   sh_0   0  V = ", f"Bsh_0   sh_0   0  V = {volts:g} + ")
+    result = run(tmp_path, BENCH, stand_in)
+    assert (result.returncode == 0) == passes, result.stdout[-2000:]
+    if passes:
+        assert bandwidths(result) == pytest.approx([corner_mhz(CHANNEL)] * 4, rel=0.01)
+    else:
+        assert "bw_mhz" not in result.figures
+        assert any("gate lines stray" in line for line in result.errors())
+
+
+def test_missing_gate_lines_fail(tmp_path):
+    text = (AC / "resistive.sp").read_text()
+    stand_in = tmp_path / "unlined.sp"
+    stand_in.write_text(text[:text.index("* gate lines")] + ".ends amux4\n")
+    result = run(tmp_path, BENCH, stand_in)
+    assert result.returncode != 0
+    assert "bw_mhz" not in result.figures
+    assert "error: the gate lines of channel 0 cannot be read" in result.stdout
+
+
+#----------------------------------------------------------------------
 # Broken stand-ins
 #----------------------------------------------------------------------
 

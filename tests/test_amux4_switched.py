@@ -14,7 +14,8 @@ from embrik.description import DescriptionError, load
 from embrik.layout import mos as mos_generator
 
 ROOT = Path(__file__).parent.parent
-GOOD = ROOT / "cells" / "sky130" / "amux4_switched.yaml"
+# attempt 3, the last switched-body design with a single TG2
+GOOD = ROOT / "studies" / "channel_sizing" / "candidates" / "a3_drivers.yaml"
 BODY_ORDER = ["shunt", "tg1", "tg2", "rails", "channel"]
 PLAIN_ORDER = ["shunt", "rails", "channel", "tg1", "tg2"]
 
@@ -197,6 +198,7 @@ class Logic:
     and a replica's after REPLICA_STEPS."""
 
     def __init__(self, description):
+        self.order = description.sequence
         circuit = amux4_switched.sequencer(description, "logic")
         kinds = gate_kinds("logic")
         self.gates = [(kinds[part["model"]], part["nodes"][:-3], part["nodes"][-3])
@@ -273,7 +275,8 @@ def last_off(changes, channel, order):
 
 
 def settled(logic, channel, closed):
-    for stage, (on, off, *_) in amux4_switched.STAGES.items():
+    for stage in logic.order:
+        on, off, *_ = amux4_switched.STAGES[stage]
         assert logic.nets[f"{on}_{channel}"] == closed, (stage, channel)
         assert logic.nets[f"{off}_{channel}"] != closed, (stage, channel)
 
@@ -345,15 +348,20 @@ def test_rc_lines_have_their_resistors_and_capacitors():
     assert parts["latch_c_heldbtg2_0"]["nodes"] == ["heldbtg2_0", "VDD"]
 
 
-def test_rc_lines_close_in_order_and_open_in_reverse():
-    logic = Logic(load(RC))
+@pytest.mark.parametrize("path, order", [
+    (RC, BODY_ORDER),
+    (ROOT / "studies" / "channel_sizing" / "candidates" / "a4_split.yaml",
+     ["shunt", "tg1", "tg2a", "tg2", "rails", "channel"]),
+])
+def test_rc_lines_close_in_order_and_open_in_reverse(path, order):
+    logic = Logic(load(path))
     logic.run({"EN": False, "S0": False, "S1": False})
     for channel in range(4):
         settled(logic, channel, False)
-    times = first_on(logic.run({"EN": True}), 0, BODY_ORDER)
+    times = first_on(logic.run({"EN": True}), 0, order)
     assert times == sorted(times) and len(set(times)) == len(times)
     settled(logic, 0, True)
-    times = last_off(logic.run({"EN": False}), 0, BODY_ORDER)
+    times = last_off(logic.run({"EN": False}), 0, order)
     assert times == sorted(times, reverse=True) and len(set(times)) == len(times)
     settled(logic, 0, False)
 
@@ -444,3 +452,91 @@ def test_line_part_without_its_resistor_fails(tmp_path, name):
     path.write_text(yaml.safe_dump(data))
     with pytest.raises(DescriptionError, match=f"needs devices.line_{key}_r"):
         amux4_switched.sequencer(load(path), "logic")
+
+
+#----------------------------------------------------------------------
+# Split TG2, attempt 4
+#----------------------------------------------------------------------
+
+SPLIT = ROOT / "studies" / "channel_sizing" / "candidates" / "a4_split.yaml"
+SPLIT_ORDER = ["shunt", "tg1", "tg2a", "tg2", "rails", "channel"]
+
+
+def split_variant(tmp_path, change):
+    data = yaml.safe_load(SPLIT.read_text())
+    change(data)
+    path = tmp_path / "a4_split.yaml"
+    path.write_text(yaml.safe_dump(data))
+    return path
+
+
+def test_split_tg2_holds_g_between_its_halves():
+    description = load(SPLIT)
+    netlist = amux4_switched.netlist(description)
+    for device, net_a, net_b, gate, body in amux4_switched.SPLIT_SERIES:
+        for index, group in enumerate(amux4_switched.CHANNELS):
+            fingers = [part for part in instances(netlist)
+                       if part["name"].startswith(f"{device}_{group}") and "_f" in part["name"]]
+            assert len(fingers) == description.device(device).fingers
+            assert {frozenset((part["nodes"][0], part["nodes"][2])) for part in fingers} == \
+                {frozenset((f"{net_a}{index}" if net_a != "OUT" else net_a,
+                            f"{net_b}{index}" if net_b != "OUT" else net_b))}
+            assert {part["nodes"][3] for part in fingers} == {f"{body}_{index}"}
+    caps = {part["name"]: part for part in instances(netlist) if part["name"].startswith("g_c_")}
+    assert [caps[f"g_c_{index}"]["nodes"] for index in range(4)] == [[f"G{index}", "VSS"] for index in range(4)]
+
+
+def test_split_wells_follow_m_and_g():
+    netlist = amux4_switched.netlist(load(SPLIT))
+    for index in range(4):
+        for well, _, node, kind in amux4_switched.SPLIT_WELLS:
+            body = f"{well}_{index}"
+            touching = [part for part in instances(netlist)
+                        if part["nodes"][0] == body and not part["name"].startswith(("tg", "dummy"))]
+            rail = "VSS" if kind == "nmos" else "VDD"
+            assert Counter(part["nodes"][2] for part in touching) == {rail: 1, f"{node}{index}": 2}
+
+
+@pytest.mark.parametrize("change, key, reason", [
+    (lambda data: data.update(sequence=BODY_ORDER), "sequence", "tg2a missing"),
+    (lambda data: data["devices"].pop("tg2a_p"), "devices.tg2a_p", "both devices of TG2a"),
+    (lambda data: data["devices"]["tg2a_n"].update(fingers=13), "devices.tg2a_n.fingers", "odd"),
+])
+def test_bad_split_descriptions_fail(tmp_path, change, key, reason):
+    with pytest.raises(DescriptionError) as error:
+        amux4_switched.netlist(load(split_variant(tmp_path, change)))
+    assert error.value.key == key
+    assert reason in error.value.reason
+
+
+def test_split_stage_without_split_devices_fails(tmp_path):
+    with pytest.raises(DescriptionError) as error:
+        load(variant(tmp_path, lambda data: data.update(sequence=SPLIT_ORDER)))
+    assert error.value.key == "sequence[2]"
+    assert "not a stage" in error.value.reason
+
+
+def test_g_capacitor_without_split_fails(tmp_path):
+    def change(data):
+        data["devices"]["g_c"] = {"device": "cap_mim_m3_1", "width": 30.0, "length": 30.0, "fingers": 1}
+    with pytest.raises(DescriptionError, match="devices.g_c"):
+        amux4_switched.netlist(load(variant(tmp_path, change)))
+
+
+def test_split_line_capacitor_without_its_resistor_fails(tmp_path):
+    def change(data):
+        data["devices"].pop("line_t2a_r")
+        data["devices"]["line_t2ab_c"] = {"device": "cap_mim_m3_1", "width": 10.0, "length": 10.0, "fingers": 1}
+    with pytest.raises(DescriptionError, match="needs devices.line_t2a_r"):
+        amux4_switched.sequencer(load(split_variant(tmp_path, change)), "logic")
+
+
+def test_split_address_change_breaks_before_make():
+    logic = Logic(load(SPLIT))
+    logic.run({"EN": True, "S0": False, "S1": False})
+    changes = logic.run({"S1": True})
+    shunt_back = max(step for step, line, level in changes if line == "SHB_0" and not level)
+    first_move = min(step for step, line, level in changes if line.endswith("_2"))
+    assert first_move > shunt_back
+    settled(logic, 0, False)
+    settled(logic, 2, True)

@@ -73,6 +73,37 @@ def test_gmin_is_printed(tmp_path):
 
 
 #----------------------------------------------------------------------
+# Gate lines
+#----------------------------------------------------------------------
+
+# sh_0 off its rail in both states, in the transient and at every solver
+@pytest.mark.parametrize("volts, passes", [(0.09, True), (0.11, False)])
+def test_gate_line_just_past_its_bound(tmp_path, volts, passes):
+    text = (LEAK / "to_vss.sp").read_text()
+    old = "Bsh_0   sh_0   0  V = "
+    assert text.count(old) == 1
+    stand_in = tmp_path / "stray.sp"
+    stand_in.write_text(text.replace(old, f"{old}{volts:g} + "))
+    result = run(tmp_path, BENCH, stand_in)
+    assert (result.returncode == 0) == passes, result.stdout[-2000:]
+    if passes:
+        assert result.figures["leak_out_high_pa"] == pytest.approx(180, rel=1e-3)
+    else:
+        assert "leak_pa" not in result.figures
+        assert "note: the transient to OUT high leaves the gate lines 0.11 V from their rails" in result.stdout
+
+
+def test_missing_gate_lines_fail(tmp_path):
+    text = (LEAK / "to_vss.sp").read_text()
+    stand_in = tmp_path / "unlined.sp"
+    stand_in.write_text(text[:text.index("* gate lines")] + ".ends amux4\n")
+    result = run(tmp_path, BENCH, stand_in)
+    assert result.returncode != 0
+    assert result.printed[1:] == []
+    assert "error: the gate lines cannot be read" in result.stdout
+
+
+#----------------------------------------------------------------------
 # Broken stand-ins
 #----------------------------------------------------------------------
 

@@ -63,9 +63,10 @@ def test_wrong_stand_in_prints_no_figure(tmp_path):
     assert figures == []
 
 
-# the resistor check cannot run without x0 to x3
+# Without x0 to x3 the bypasses make nodes of their own, which float once
+# released, so the first staircase stops there.
 def test_stand_in_without_resistor_nodes_fails(tmp_path):
     result, figures, channels = run_bench(tmp_path, CASES / "unlabelled.sp")
     assert result.returncode != 0
     assert figures == []
-    assert "error: the resistor nodes cannot be read" in result.stdout
+    assert "error: the rising staircase of channel 0 stopped" in result.stdout

@@ -17,7 +17,9 @@ the project's benches run on it unchanged, and each is built into a folder
 of its own. The candidates have no layout. Every element of a candidate is
 a kit device (nfet_01v8, pfet_01v8, res_xhigh_po, the two clamp diodes
 and, from attempt 4, cap_mim_m3_1), and the only ideal elements are the
-benches' own sources, loads and precharge switch.
+benches' own sources, loads and precharge switch, the bypass of section
+12.4 and, from section 13, the limiters across the resistor bodies,
+which carry no current in any state that a deck accepts.
 
 A channel is the pad, the clamps, the series resistor to X, TG1 from X to
 M, the shunt from M to VSS and TG2 from M to OUT. The NMOS of each gate
@@ -359,8 +361,9 @@ so the deck stops with its error line and the row has no figure.
 split.sp, whose supplies and select lines are plain sources, reads a
 state within 10 mV of the input at every level of its sweep on the same
 netlist and corner. Why the two decks differ was not found in this step,
-so the ron row of attempt 3 at ss_cold rests on split.sp, and the case
-is listed (embrik:miss:ron_input_zero).
+so the ron row of attempt 3 at ss_cold rests on split.sp. The case was
+listed as embrik:miss:ron_input_zero until section 13.5, where ron.sp's
+transient staircases read every corner.
 
 Leak and supply runs met the same kind of state at ss_cold and ss_hot
 (no two solvers agreed), and those figures are missing from the tables.
@@ -503,6 +506,26 @@ plan's sizing corners only: ron at ss_cold, charge and leakage at ff,
      - attempt 4's lines (section 12)
      - lines-a4 (one channel), a4_lines-qinj12, a4_lines-qinj12b, a4_lines-powerup, a4_lines-powerup2, a4_lines-supply, a4_lines-newcases, a4_lines-newcases50
      - section 12, charge at most 46.1 fC on one channel with ideal requests, and on the whole schematic 64.8 fC on an address change at VDD (ff_hot)
+   * - a4_shunt
+     - a4_lines with the shunt's lines ramped through 184 kohm into 0.8 pF (section 13.1)
+     - a4_shunt-stages
+     - opening at VDD 31.3 fC at tt and 28.3 fC at ff_hot, against 63.8 and 64.6 fC for a4_lines (run a4_lines-stages100)
+   * - a4_split
+     - TG2 split at G with 1.8 pF on G, TG2b without dummies (section 13.2)
+     - a4_split-stages (stopped), a4_split-stages5, a4_split-l50, a4_split-ron1
+     - charge at VDD at most 43.9 fC (ff_cold, opening); ron1 gave no figure, its run voided by ngspice errors of a first limiter form
+   * - a4_split2
+     - a4_split with a 2 x 3 um PMOS dummy on OUT, the chosen candidate (section 13)
+     - a4_split2-rows_stages, a4_split2-rows_ra, a4_split2-rows_ls, a4_split2-mismatch
+     - section 13.5
+   * - a4_split3
+     - a4_split2 with 7.2 pF on G
+     - a4_split3-l50
+     - section 13.6
+   * - ch_half, ch_a, ch_b_*
+     - one channel with the drawn channel's devices and another TG2 or dummy share, for lines_fixed.sp and ron_channel.sp (sections 13.2 and 13.3)
+     - lines-half_*, lines-b_*, lines-c_*, lines-d_*, lines-e_*, lines-f_sh, lines-g_*, ronch-*
+     - sections 13.2 and 13.3
 
 The runs of a3_short, a3_balanced (ron) and a3_slow (charge at ff,
 27 C) that were started together lost their decks to a race in the first
@@ -889,4 +912,338 @@ whole schematic. ron.sp still gives no figure at an input of 0 (section
 8), and supply.sp cannot tell which latch state a sequence reaches
 (section 12.6). Design review DR34 asks for the plan's review before TG2
 is sized again, because the drawn channel adds about 94 fC at VDD
-through the coupling between M and OUT.
+through the coupling between M and OUT. Section 13 takes these up.
+
+13 Attempt 4, second half: TG2 split at G
+=========================================
+
+13.1 Where the opening charge came from
+---------------------------------------
+
+studies/channel_sizing/benches/stages.sp closes channel 0 with EN and
+opens it again 12 us later, and prints OUT's move at the moment each of
+the channel's lines crosses VDD/2, with the extremes of M, G and the
+body nets. On the a4_lines schematic with the inputs at VDD (run
+a4_lines-stages100, tt, ss_cold and ff_hot) the largest excursion of the
+opening lay 1 ns after the shunt's line crossed VDD/2, at 63.8, 75.1
+and 64.6 fC. OUT had moved 13.4, -4.2 and 14.9 fC by the time TG1's
+line crossed, and kept -5.6 fC at ss_cold by the end of the slot, so
+most of the figure is a spike. M falls from VDD to VSS within a few ns
+when the shunt closes, while TG2 is open and its bodies are held only by
+the 0.84/4 um rail switches.
+
+Candidate a4_shunt (a4_lines with the shunt's lines ramped through
+184 kohm into 0.8 pF) read 31.3 and 28.3 fC on the same opening at tt
+and ff_hot (run a4_shunt-stages). The plan's review of that change
+(design review DR40 to DR48) showed that it leaves DR34, because the
+drawn channel's 47.5 fF from M to OUT keeps a step of 85 fC at VDD
+whatever M's rate, and proposed instead to split TG2 at a node G held by
+a MIM capacitor (DR46). The one-channel deck shows the same mechanism on
+the closing side: with the shunt slowed (``SET=shunt=300n``) the opening
+at VDD on one channel fell from 35.4 to 33.0 fC at tt, and the closing
+peak of 32.9 fC sits where TG1 closes and M rises to VDD while TG2 is
+still open (scratch transient of run lines-f_sh at tt, not kept).
+
+13.2 The split channel
+----------------------
+
+A description that names tg2a_n and tg2a_p splits TG2 (builder
+embrik/cells/amux4_switched.py). TG2a runs from M to a node G and TG2b,
+the description's tg2_n and tg2_p, from G to OUT. TG2a's wells follow M
+and TG2b's follow G through the node switches, each well with its own
+rail switch, and g_c puts a MIM capacitor from G to VSS. The sequencer
+gains a stage tg2a between tg1 and tg2 with RC lines like TG1's, so
+that TG2a closes before TG2b and opens after it. When the channel opens,
+TG2b is open before M moves, and M's fall to VSS reaches OUT only
+through TG2a's coupling to G, held by g_c, and TG2b's coupling from G.
+tests/test_amux4_switched.py checks the split netlist, the wells, the
+refused descriptions and, at switch level, the closing order, its
+reverse on opening and break-before-make on an address change.
+
+Both halves are in series, so each must conduct about twice as well as
+the single TG2 for the same ron. At ss_cold, where ron peaks near 0.6
+VDD and the PMOS carries most of the current, one channel of the drawn
+netlist with a single TG2 of the intended half's size in place of TG2
+reads (benches/ron_channel.sp):
+
+==============  =====================================  ==========  ===============================
+Description     TG2 in place                           ss_cold     Run
+==============  =====================================  ==========  ===============================
+ch_a            NMOS 98 um, PMOS 238 um, L 0.15 um     801.2 ohm   ronch-cha
+ch_b_none       NMOS 98 um, PMOS 364 um, L 0.25 um     1278.2 ohm  ronch-chb_none
+ch_b_n8         NMOS 56 um, PMOS 364 um, L 0.25 um     1506.6 ohm  ronch-chb_n8
+ch_b_n6         NMOS 42 um, PMOS 364 um, L 0.25 um     1648.5 ohm  ronch-chb_n6
+ch_b_ns         NMOS 98 um at 0.15 um, PMOS 364 um     1295.1 ohm  ronch-chb_ns
+==============  =====================================  ==========  ===============================
+
+The drawn channel with its single TG2 (98 and 154 um) reads 1867.2 ohm
+there (section 10). TG2b keeps its NMOS at 98 um, because narrower
+NMOS devices raise ron at the peak, and at 0.25 um, which reads no
+better at 0.15 um. TG2a is at minimum length with its PMOS at 392 um.
+The PMOS at 0.15 um leaks about 3.5 nA per um at ff, 27 C (design review
+DR44), but TG2a's leakage runs from G to M and is fed only by TG2b's
+leakage from OUT, so it pins G near M while the channel is open and
+costs neither OUT's leakage nor the supply. These are ron_channel.sp's
+figures on a single TG2 (runs on 2026-12-26 under
+build/studies/channel_sizing/runs/), so ron of the split is estimated
+at 801 + 1278 - 394 = 1685 ohm with TG2a's PMOS at 238 um, where 394 ohm
+is the resistor and TG1 counted twice, and lower with 392 um.
+
+13.3 TG2b and its lines on one channel
+--------------------------------------
+
+When the channel opens, TG2a still conducts while TG2b's lines ramp,
+so TG2b sees G held by the input as the one-channel deck sees M. TG2b
+and its lines were therefore sized on studies/channel_sizing/benches/
+lines_fixed.sp with TG2b in the place of TG2 (descriptions ch_b_* in
+studies/channel_sizing/candidates/). The target ``make study-lines``
+takes the channel's description as CHANNEL, and COMP puts a MIM
+capacitor from OUT to T2. Each run read seven corners at the three
+levels on 2026-12-26, with line resistors of 0.35 x 10 um. The worst
+edge of each level is listed below with its corner, and the settings
+give the T2 and T2B capacitors' sides in um.
+
+=================  ==================================  ==================  ==================  ==================
+Run                Channel and settings                Input 0             Input VDD/2         Input VDD
+=================  ==================================  ==================  ==================  ==================
+lines-b_d25_c28    dummies 25 % of TG2b, 28/28         57.9 fC (ss_cold)   155.1 fC (ff_cold)  128.6 fC (sf)
+lines-b_d50_c28    dummies 50 % of TG2b, 28/28         107.3 fC (ss_cold)  246.2 fC (ss_cold)  212.8 fC (ss_cold)
+lines-b_none_k0    no dummies, 28/28                   21.0 fC (ff_cold)   21.0 fC (sf)        43.8 fC (ss_hot)
+lines-b_none_k5    no dummies, COMP=5                  50.6 fC (ss_cold)   112.2 fC (ss_cold)  77.8 fC (ss_cold)
+lines-c_none_24    no dummies, 24/28                   21.0 fC (ff_cold)   20.3 fC (sf)        46.4 fC (ff_cold)
+lines-c_none_32    no dummies, 32/28                   21.0 fC (ff_cold)   22.4 fC (sf)        46.9 fC (ss_hot)
+lines-d_n8         NMOS 56 um, no dummies              21.1 fC (ff_cold)   45.2 fC (ff_hot)    48.6 fC (ff_cold)
+lines-e_r18        no dummies, 28/28, 18 um lines      21.1 fC (ff_cold)   21.8 fC (sf)        49.1 fC (ss_hot)
+lines-c_p2_28      PMOS dummy 14 um, 28/28             26.7 fC (ff_cold)   52.1 fC (ff_cold)   56.9 fC (ss_hot)
+lines-f_sh         no dummies, shunt 300 ns            21.0 fC (ff_cold)   18.0 fC (ff_hot)    41.5 fC (ff_cold)
+lines-g_pw2        PMOS dummy 2 x 2 um, shunt 300 ns   21.0 fC (ff_cold)   21.6 fC (ff_cold)   38.5 fC (ss_hot)
+lines-g_pw3        PMOS dummy 2 x 3 um, shunt 300 ns   21.0 fC (ff_cold)   26.1 fC (ff_cold)   38.6 fC (ss_hot)
+=================  ==================================  ==================  ==================  ==================
+
+Half-width antiphase dummies, which cancel the overlap charge of a fast
+edge, are far too large for RC lines: as the lines ramp, most of TG2b's
+channel charge returns through TG2a to the input, while a dummy takes
+all of its own channel charge from OUT. On the drawn channel's TG2 with half-width
+dummies and T2 and T2B capacitors of 20 to 24 um (runs lines-half_*) the
+worst edge was 94.6 to 126.4 fC, and with TG2b's wider
+PMOS, 25 % dummies read up to 155 fC (table above; the runs of 35 %
+dummies, lines-b_d35_*, and of the other 50 % settings were stopped
+after four to six corners with 134.8 to 255.8 fC). Without dummies the
+inputs at 0 and VDD/2 read at most 22.4 fC, and the worst edge is at
+VDD. A fixed capacitor from OUT to T2 (COMP) adds charge of the same
+sign, and neither the ratio of the line capacitors nor slower lines
+bring the edges at VDD under 43 fC. A small PMOS dummy on T2 takes up
+part of the charge that TG2b's PMOS leaves when it opens with OUT high,
+and 2 x 2 to 2 x 3 um lowered the opening at VDD from 41.5 to 37.3 and
+35.7 fC at ff_cold. The runs marked shunt 300 ns slow the deck's ideal
+shunt, which stands in for the split: on one channel M's fast moves
+reach OUT through the open TG2, which the split removes. The remaining
+worst edge of those runs, 38.5 fC at ss_hot, is the closing with the
+inputs at VDD, at the moment TG1 closes and M rises while TG2 is still
+open, which the split also removes. Candidate a4_split2 takes the 2 x
+3 um dummy.
+
+13.4 False states of every res_xhigh_po
+---------------------------------------
+
+The bypass of section 12.4 did not hold the split candidates. On
+a4_split at tt with the inputs at VDD, every solver of stages.sp found
+an operating point with X1 and X3 0.154 V below their inputs, which is
+154 mA through the bypass, and a second state held T1B of channel 0 at
+-9.1e14 V with 6.35 mA from VDD (scratch operating points of run
+a4_split-stages3's deck, not kept). The kit's res_xhigh_po is two heads
+of about 27 ohm around a body whose resistance falls with its voltage,
+turns negative past about 7 V for the series resistor and grows in
+proportion to the voltage far beyond, where the body's current tends to
+a constant. A body can therefore stand at a large voltage with about
+150 mA circulating through its heads, even with its pins shorted, and
+the line resistors, whose negative branch lies past 130 V, can stand
+anywhere far beyond it.
+
+``embrik limiters`` (embrik/views/limiters.py) writes a B-source across
+the body of every res_xhigh_po under the top cell, which carries nothing
+while the body holds less than 3 V and 1 A a volt beyond. ``make
+study-channel`` puts them into every deck of a candidate's run. No
+state of the block puts more than VDD across a body, and with every
+resistor's pins within 1 V of the rails, which stages.sp checks for X
+and every line, no body can reach 3 V, so the limiters carry no current
+in a state that the decks accept. With them the same operating point
+read X within 0.16 uV of its input, T1B at VDD and 4.7 nA from VDD.
+tests/test_limiters.py holds the limiter just past 3 V on both sides and
+reads the kit's series resistor at 1.8 V with and without it to within
+1e-9. A first form with a squared characteristic overflowed ngspice's
+arithmetic on diverging Newton steps in ron.sp's solvers (run
+a4_split-ron1), which voids a run, so the limiter is linear.
+
+13.5 Candidate a4_split2 at seven corners
+-----------------------------------------
+
+Candidate a4_split2 (studies/channel_sizing/candidates/a4_split2.yaml)
+is a4_lines with TG2 split: TG2a NMOS 98 um and PMOS 392 um at
+0.15 um, TG2b NMOS 98 um and PMOS 364 um at 0.25 um, 1.8 pF (30 x
+30 um) on G, a 2 x 3 um PMOS dummy on OUT on T2, TG2b's lines through
+0.35 x 10 um into 28 x 28 um (1.57 pF) each, and TG2a's lines through
+0.35 x 25 um with a replica of 0.35 x 115 um into 0.8 pF. It replaces
+cells/sky130/amux4_switched.yaml. Its schematic was run at the seven
+corners with the limiters of section 13.4 (``make study-channel
+CANDIDATE=a4_split2`` with BENCHES and TAG as named below, on 2026-12-26).
+
+The charge of EN rising (a closing) and EN falling (an opening) at
+address 0 at the three levels is listed below, from stages.sp (run
+a4_split2-rows_stages), each as closing / opening.
+
+=========  ===================  ===================  ===================
+Corner     Input 0              Input VDD/2          Input VDD
+=========  ===================  ===================  ===================
+tt         38.9 / 22.2 fC       9.1 / 16.8 fC        21.7 / 33.8 fC
+ss_cold    35.9 / 15.6 fC       11.1 / 53.7 fC       17.7 / 19.9 fC
+ss_hot     15.5 / 16.2 fC       10.3 / 16.0 fC       40.5 / 27.3 fC
+ff_hot     22.7 / 22.6 fC       7.9 / 21.9 fC        27.2 / 33.4 fC
+ff_cold    33.4 / 29.9 fC       9.5 / 15.8 fC        20.7 / 42.4 fC
+sf         34.5 / 21.2 fC       11.4 / 10.0 fC       23.4 / 31.3 fC
+fs         41.4 / 22.8 fC       7.8 / 23.6 fC        20.7 / 40.4 fC
+=========  ===================  ===================  ===================
+
+Every edge meets the 50 fC row but one: the opening at ss_cold with the
+inputs at VDD/2 reads 53.7 fC, and OUT keeps -51.7 fC of it. OUT had
+already moved -46.6 fC when T2 crossed VDD/2, 130 ns after the rail
+stage put the bodies on their rails, so TG2b stops conducting early in
+its lines' ramps there. At 1.62 V and -40 C both of TG2b's devices are
+barely on at mid-supply once their bodies sit at the rails, and OUT
+floats while most of both ramps is still to come. Without the PMOS dummy
+(a4_split) the same edge reads 43.8 fC (run a4_split-l50), and with
+7.2 pF on G (a4_split3) 51.0 fC (run a4_split3-l50), so the dummy adds
+about 10 fC there and G's capacitor is not the cause. The worst edges
+elsewhere are the opening at VDD at ff_cold (42.4 fC) and fs (40.4 fC),
+the closing at VDD at ss_hot (40.5 fC) and the closing at 0 at fs
+(41.4 fC), so the row's margin is 15 % at best outside ss_cold, short of
+the 20 % aimed for.
+
+The other rows at the seven corners are listed below (runs
+a4_split2-rows_ra for ron and ac, FORM=sizing on channel 0, and
+a4_split2-rows_ls2 for leakage at 27 C and supply).
+
+=========  ============  ==============  ============  ============  ============
+Corner     ron           Leakage, 27 C   Supply        Isolation     Bandwidth
+=========  ============  ==============  ============  ============  ============
+tt         389.5 ohm     no figure       7.21 nA       not read      not read
+ss_cold    1484.3 ohm    12.7 pA         5.43 nA       not read      not read
+ss_hot     478.4 ohm     12.7 pA         15.37 nA      not read      not read
+ff_hot     299.9 ohm     85.6 pA         14.64 nA      not read      not read
+ff_cold    316.7 ohm     85.6 pA         no figure     not read      not read
+sf         398.6 ohm     50.8 pA         no figure     not read      not read
+fs         382.7 ohm     20.9 pA         no figure     not read      not read
+=========  ============  ==============  ============  ============  ============
+
+Ron meets its row at every corner, input 0 included, with 1484.3 ohm at
+ss_cold (26 % margin, against 1810.5 ohm for attempt 3 and 1864.1 ohm
+for a4_lines with the same deck, run a4_lines-ronzero). Leakage is the
+larger of the two directions, at most 85.6 pA at ff (57 % margin). At
+tt, leak.sp's solvers found no state that kept every series resistor in
+range within 45 minutes (a resistor at 3.42 V, beyond the limiters'
+threshold), and the run was stopped with no figure. The supply is the
+worst state of supply.sp, at most 15.37 nA (ss_hot), against 1000 nA.
+Isolation and bandwidth were not read on a4_split2: ac.sp's run at
+ss_cold was voided by an ngspice error from the kit's resistor body on a
+diverging Newton step of one of its solvers, and the three ac runs were
+stopped after 17 to 21 minutes of CPU to leave the machine to the
+mismatch run. By hand, 1484.3 ohm at the Ron peak into 10 pF and
+about 0.5 pF of OUT's own junctions gives 10.2 MHz at ss_cold, which is
+an estimate and not a reading.
+
+13.6 Charge over mismatch
+-------------------------
+
+qinj_edge.sp read EN falling at address 0 with the inputs at VDD, the
+worst edge and level at tt (33.8 fC on the nominal schematic, section
+13.5), over mismatch samples with fixed seeds at tt, with its setup and
+slot cut to 5 and 8 us (row charge_mismatch of
+studies/channel_sizing/channel_sky130.toml, run a4_split2-mismatch,
+``signoff sim ... qinj_edge --samples 30``). The run was stopped for
+time after 21 of its 30 samples had read, seeds 1 to 21. They read
+33.09 to 34.30 fC (sample 14 the largest), with a mean of
+33.56 fC and a standard deviation of 0.32 fC, so mismatch
+moves this edge by about 1 fC against the 50 fC row. The worst edge at
+the corners, the opening at ss_cold with the inputs at VDD/2, reads
+16.8 fC at tt and was not run over mismatch. A first run with a 6 us
+slot ended every sample with the deck's error for a line crossing too
+late for its window, and an earlier one lost samples to the kernel's
+memory limit, so neither is counted.
+
+13.7 Bench time and memory
+--------------------------
+
+The whole a4_split2 schematic, merged, holds 1.3 to 1.6 GB in ngspice
+for every bench, so about twelve runs fit the machine's 23 GB beside
+the operating system, and the runs of this section shared its 8 cores
+with up to fifteen others. Runs that the kernel ended for memory while
+more than sixteen ran at once are not counted. The times below are wall times under that load, from each run
+folder's files, with the peak memory sampled every 20 s.
+
+==================  =============================  ================  ==========
+Bench               Runs                           Wall time a run   Peak
+==================  =============================  ================  ==========
+stages.sp           7 corners, 3 levels each       63 to 68 min      1.29 GB
+ron.sp              7 corners, channel 0           7.9 to 20.1 min   1.62 GB
+leak.sp             6 corners with a figure        0.5 to 2.8 min    1.28 GB
+supply.sp           4 corners                      12.9 to 21.8 min  1.28 GB
+qinj_edge.sp        21 mismatch samples at tt      14.5 to 15.6 min  1.29 GB
+ac.sp               3 corners, stopped             no figure         1.71 GB
+==================  =============================  ================  ==========
+
+The stages.sp runs shared the machine with up to fifteen others, so its
+time alone is about a third of the figure above. ron.sp's staircases
+take about three times the old DC sweep on the extracted attempt 1
+block at tt (156 s against 54 s, and ac.sp 377 s against 110 s).
+
+qinj.sp's walk of ten 12 us slots is not run on the split candidates,
+because at these rates it would take about an hour a level. Its edges
+are read instead by stages.sp (EN rising and falling, the closing and
+the opening of a channel, at three levels in one run a corner) and by
+benches/qinj_edge.sp, which runs one edge from the state that the
+closing before it settles into, with ngspice's own step and the Gear
+form as its fallback. On the drawn attempt 1 block at tt, EN falling at
+VDD/2 read 14.3594 fC with ngspice's own step and the same with steps of
+at most 1 ns (a copy of the deck, run of 2026-12-26 under /tmp, not
+kept), and 14.28 fC in the CI run of qinj.sp with 10 ns trapezoidal
+steps. The address changes with EN high and the walk's other edges were
+not read on a4_split2, because its runs of qinj_edge.sp with S0 rising
+at VDD were stopped to leave the machine to the mismatch run.
+
+
+13.8 Chosen design and margins
+------------------------------
+
+Candidate a4_split2 is written to cells/sky130/amux4_switched.yaml for
+step 7 to draw. Its worst schematic figures are listed below.
+
+==========  =============  ========================  ===============  ============
+Row         Limit          Worst on the schematic    Corner           Margin
+==========  =============  ========================  ===============  ============
+ron         2000 ohm max   1484.3 ohm                ss_cold          26 %
+leakage     200 pA max     85.6 pA                   ff, 27 C         57 %
+supply      1000 nA max    15.37 nA                  ss_hot           98 %
+charge      50 fC max      53.7 fC                   ss_cold, VDD/2   missed
+isolation   60 dB min      not read                                   none
+bandwidth   5 MHz min      10.2 MHz by hand          ss_cold          estimate
+==========  =============  ========================  ===============  ============
+
+Leakage has no figure at tt, supply none at ff_cold, sf and fs, whose
+runs were stopped for time, and the charge row's address changes were
+not read on this candidate (section 13.7).
+
+13.9 What remains
+-----------------
+
+The split removes the fast moves of M from OUT's side, so the openings
+at VDD that reached 75 fC on a4_lines read at most 42.4 fC, and ron has
+the 20 % margin aimed for. Charge misses in one place, the opening at
+ss_cold with the inputs at VDD/2, where the rail stage leaves TG2b too
+weak to conduct through its lines' ramps. Moving TG2b's bodies to their
+rails after TG2b opens, or holding TG2b's gate lines nearer their
+middle while the bodies move, would address it, and both are changes
+of the switching sequence that need the plan's review first. Elsewhere
+the margin on charge is 15 %, short of 20 %. Isolation, bandwidth, the
+address changes and leakage at tt are still to be read on this
+candidate, and the drawn split channel must show that G holds off the
+coupling of DR34 after extraction.

@@ -46,7 +46,7 @@ for device, *_ in SERIES:
 
 
 def net(prefix, index):
-    return prefix if prefix in ("OUT", "VDD", "VSS") else f"{prefix}{index}" if prefix in ("X", "M") \
+    return prefix if prefix in ("OUT", "VDD", "VSS") else f"{prefix}{index}" if prefix in ("X", "M", "G") \
         else f"{prefix}_{index}"
 
 

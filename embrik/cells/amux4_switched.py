@@ -15,11 +15,15 @@ from embrik.layout.gates import gate_netlist
 STAGES = {
     "shunt":   ("SHB", "SH",  "driver", "driver", None),
     "tg1":     ("T1",  "T1B", "driver", "driver", None),
+    "tg2a":    ("T2A", "T2AB", "driver", "driver", None),
     "tg2":     ("T2",  "T2B", "t2",     "t2b",    "gate"),
     "rails":   ("BRB", "BR",  "body",   "body",   "body"),
     "channel": ("BC",  "BCB", "body",   "body",   "body"),
 }
 LINES = [line for on, off, *_ in STAGES.values() for line in (on, off)]
+
+# A stage that only a split TG2 has, with the device that splits it
+OPTIONAL_STAGES = {"tg2a": "tg2a_n"}
 
 # Wells of the series gates: body net prefix, gate, input-side node.
 WELLS = [
@@ -35,6 +39,26 @@ SERIES = [
     ("tg1_p", "X", "M",   "T1B", "BP1"),
     ("tg2_n", "M", "OUT", "T2",  "BN2"),
     ("tg2_p", "M", "OUT", "T2B", "BP2"),
+]
+# A split TG2: TG2a from M to G and TG2b (the tg2 devices) from G to OUT,
+# TG2a's wells following M and TG2b's following G. G carries a MIM
+# capacitor to VSS, so M's fall to VSS when the channel opens reaches OUT
+# only through two couplings with G held between them.
+SPLIT_WELLS = [
+    ("BN1", "tg1",  "X", "nmos"),
+    ("BP1", "tg1",  "X", "pmos"),
+    ("BN3", "tg2a", "M", "nmos"),
+    ("BP3", "tg2a", "M", "pmos"),
+    ("BN2", "tg2",  "G", "nmos"),
+    ("BP2", "tg2",  "G", "pmos"),
+]
+SPLIT_SERIES = [
+    ("tg1_n",  "X", "M",   "T1",   "BN1"),
+    ("tg1_p",  "X", "M",   "T1B",  "BP1"),
+    ("tg2a_n", "M", "G",   "T2A",  "BN3"),
+    ("tg2a_p", "M", "G",   "T2AB", "BP3"),
+    ("tg2_n",  "G", "OUT", "T2",   "BN2"),
+    ("tg2_p",  "G", "OUT", "T2B",  "BP2"),
 ]
 SHUNTS = [
     ("shunt_n", "M", "VSS", "SH",  "VSS"),
@@ -54,6 +78,9 @@ DEVICES = dict(channel.DEVICES)
 for device, *_ in SERIES:
     DEVICES[device] = Role(DEVICES[device].kind, even=True, why_even=HALVES)
 DEVICES.update({
+    "tg2a_n":       Role("nmos", even=True, why_even=HALVES, optional=True),
+    "tg2a_p":       Role("pmos", even=True, why_even=HALVES, optional=True),
+    "g_c":          Role("mim", optional=True),
     "dummy_n":      Role("nmos", even=True, why_even=HALVES, optional=True),
     "dummy_p":      Role("pmos", even=True, why_even=HALVES, optional=True),
     "body_rail_n":  Role("nmos", least_length=0.5, why_length=LOGIC),
@@ -71,7 +98,17 @@ DEVICES.update({
     "replica_gate_p": Role("pmos", optional=True),
     "replica_body_n": Role("nmos", optional=True),
     "replica_body_p": Role("pmos", optional=True),
+    "line_sh_r":      Role("xres", optional=True),
+    "line_sh_c":      Role("mim", optional=True),
+    "line_shb_c":     Role("mim", optional=True),
+    "replica_sh_r":   Role("xres", optional=True),
+    "replica_sh_c":   Role("mim", optional=True),
     "line_t1_r":      Role("xres", optional=True),
+    "line_t2a_r":     Role("xres", optional=True),
+    "line_t2a_c":     Role("mim", optional=True),
+    "line_t2ab_c":    Role("mim", optional=True),
+    "replica_t2a_r":  Role("xres", optional=True),
+    "replica_t2a_c":  Role("mim", optional=True),
     "line_t2_r":      Role("xres", optional=True),
     "line_t2_c":      Role("mim", optional=True),
     "line_t2b_c":     Role("mim", optional=True),
@@ -86,7 +123,9 @@ DEVICES.update({
 # a resistor, with a fixed capacitor on the line where the description
 # gives one. Each stage's key names the line, replica and capacitor devices.
 RC_STAGES = {
+    "shunt": "sh",
     "tg1": "t1",
+    "tg2a": "t2a",
     "tg2": "t2",
 }
 
@@ -278,8 +317,8 @@ def sequencer(description, name):
     for key in RC_STAGES.values():
         if f"line_{key}_r" in description.devices:
             continue
-        for device in description.devices:
-            if device.startswith((f"line_{key}", f"replica_{key}_")):
+        for device in (f"line_{key}_c", f"line_{key}b_c", f"replica_{key}_r", f"replica_{key}_c"):
+            if device in description.devices:
                 raise DescriptionError(description.path, f"devices.{device}",
                                        f"needs devices.line_{key}_r, the resistor of its RC line")
 
@@ -389,7 +428,8 @@ def sequencer(description, name):
                     instances += plain_instances(description.kit, load, f"load_{net(line, index).lower()}",
                                                  "VSS", net(line, index), "VSS", "VSS")
 
-    ports = ["S0", "S1", "EN"] + [net(line, index) for index in range(count) for line in LINES] + ["VDD", "VSS"]
+    lines = [line for stage in order for line in STAGES[stage][:2]]
+    ports = ["S0", "S1", "EN"] + [net(line, index) for index in range(count) for line in lines] + ["VDD", "VSS"]
     return {"name": name, "ports": ports, "instances": instances, "children": list(children.values())}
 
 
@@ -399,12 +439,21 @@ def sequencer(description, name):
 
 def netlist(description):
     kit = description.kit
+    split = "tg2a_n" in description.devices or "tg2a_p" in description.devices
+    if split:
+        for device in ("tg2a_n", "tg2a_p"):
+            if device not in description.devices:
+                raise DescriptionError(description.path, f"devices.{device}",
+                                       "missing key, a split TG2 needs both devices of TG2a")
+    elif "g_c" in description.devices:
+        raise DescriptionError(description.path, "devices.g_c", "needs devices.tg2a_n and tg2a_p, the split TG2")
+    series, wells = (SPLIT_SERIES, SPLIT_WELLS) if split else (SERIES, WELLS)
     instances = []
     for index, group in enumerate(CHANNELS):
         instances += channel.front_end(description, f"IN{index}", f"X{index}", tag=str(index))
 
         # series gates in halves, edge dummies on the well
-        for device, net_a, net_b, gate, body in SERIES:
+        for device, net_a, net_b, gate, body in series:
             half = centroid.halve(description.device(device))
             for part in (0, 1):
                 instances += row_instances(kit, half, f"{device}_{group}{part}", net(net_a, index),
@@ -422,8 +471,12 @@ def netlist(description):
                 instances += row_instances(kit, half, f"{device}_{group}{part}", "OUT", "OUT",
                                            net(gate, index), "OUT", dummy_gate="OUT")
 
+        g_c = description.devices.get("g_c")
+        if g_c is not None:
+            instances.append(capacitor_instance(g_c, f"g_c_{index}", net("G", index), "VSS"))
+
         # body switches, one to the rail and one pair to the channel a well
-        for well, _, node, kind in WELLS:
+        for well, _, node, kind in wells:
             body = net(well, index)
             if kind == "nmos":
                 rail = plain_instances(kit, description.device("body_rail_n"), f"rail_{well.lower()}_{group}",

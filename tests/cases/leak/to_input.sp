@@ -5,4 +5,29 @@ Rx1    in1  x1   1
 Rx2    in2  x2   1
 Rx3    in3  x3   1
 Rleak  out  in0  10g
+* gate lines at their rails for the selected address
+Bt1_0   t1_0   0  V = V(vdd) * (V(en) > 0.9 ? 1 : 0) * (V(s0) < 0.9 ? 1 : 0) * (V(s1) < 0.9 ? 1 : 0)
+Bt1b_0  t1b_0  0  V = V(vdd) * (1 - (V(en) > 0.9 ? 1 : 0) * (V(s0) < 0.9 ? 1 : 0) * (V(s1) < 0.9 ? 1 : 0))
+Bt2_0   t2_0   0  V = V(vdd) * (V(en) > 0.9 ? 1 : 0) * (V(s0) < 0.9 ? 1 : 0) * (V(s1) < 0.9 ? 1 : 0)
+Bt2b_0  t2b_0  0  V = V(vdd) * (1 - (V(en) > 0.9 ? 1 : 0) * (V(s0) < 0.9 ? 1 : 0) * (V(s1) < 0.9 ? 1 : 0))
+Bsh_0   sh_0   0  V = V(vdd) * (1 - (V(en) > 0.9 ? 1 : 0) * (V(s0) < 0.9 ? 1 : 0) * (V(s1) < 0.9 ? 1 : 0))
+Bshb_0  shb_0  0  V = V(vdd) * (V(en) > 0.9 ? 1 : 0) * (V(s0) < 0.9 ? 1 : 0) * (V(s1) < 0.9 ? 1 : 0)
+Bt1_1   t1_1   0  V = V(vdd) * (V(en) > 0.9 ? 1 : 0) * (V(s0) > 0.9 ? 1 : 0) * (V(s1) < 0.9 ? 1 : 0)
+Bt1b_1  t1b_1  0  V = V(vdd) * (1 - (V(en) > 0.9 ? 1 : 0) * (V(s0) > 0.9 ? 1 : 0) * (V(s1) < 0.9 ? 1 : 0))
+Bt2_1   t2_1   0  V = V(vdd) * (V(en) > 0.9 ? 1 : 0) * (V(s0) > 0.9 ? 1 : 0) * (V(s1) < 0.9 ? 1 : 0)
+Bt2b_1  t2b_1  0  V = V(vdd) * (1 - (V(en) > 0.9 ? 1 : 0) * (V(s0) > 0.9 ? 1 : 0) * (V(s1) < 0.9 ? 1 : 0))
+Bsh_1   sh_1   0  V = V(vdd) * (1 - (V(en) > 0.9 ? 1 : 0) * (V(s0) > 0.9 ? 1 : 0) * (V(s1) < 0.9 ? 1 : 0))
+Bshb_1  shb_1  0  V = V(vdd) * (V(en) > 0.9 ? 1 : 0) * (V(s0) > 0.9 ? 1 : 0) * (V(s1) < 0.9 ? 1 : 0)
+Bt1_2   t1_2   0  V = V(vdd) * (V(en) > 0.9 ? 1 : 0) * (V(s0) < 0.9 ? 1 : 0) * (V(s1) > 0.9 ? 1 : 0)
+Bt1b_2  t1b_2  0  V = V(vdd) * (1 - (V(en) > 0.9 ? 1 : 0) * (V(s0) < 0.9 ? 1 : 0) * (V(s1) > 0.9 ? 1 : 0))
+Bt2_2   t2_2   0  V = V(vdd) * (V(en) > 0.9 ? 1 : 0) * (V(s0) < 0.9 ? 1 : 0) * (V(s1) > 0.9 ? 1 : 0)
+Bt2b_2  t2b_2  0  V = V(vdd) * (1 - (V(en) > 0.9 ? 1 : 0) * (V(s0) < 0.9 ? 1 : 0) * (V(s1) > 0.9 ? 1 : 0))
+Bsh_2   sh_2   0  V = V(vdd) * (1 - (V(en) > 0.9 ? 1 : 0) * (V(s0) < 0.9 ? 1 : 0) * (V(s1) > 0.9 ? 1 : 0))
+Bshb_2  shb_2  0  V = V(vdd) * (V(en) > 0.9 ? 1 : 0) * (V(s0) < 0.9 ? 1 : 0) * (V(s1) > 0.9 ? 1 : 0)
+Bt1_3   t1_3   0  V = V(vdd) * (V(en) > 0.9 ? 1 : 0) * (V(s0) > 0.9 ? 1 : 0) * (V(s1) > 0.9 ? 1 : 0)
+Bt1b_3  t1b_3  0  V = V(vdd) * (1 - (V(en) > 0.9 ? 1 : 0) * (V(s0) > 0.9 ? 1 : 0) * (V(s1) > 0.9 ? 1 : 0))
+Bt2_3   t2_3   0  V = V(vdd) * (V(en) > 0.9 ? 1 : 0) * (V(s0) > 0.9 ? 1 : 0) * (V(s1) > 0.9 ? 1 : 0)
+Bt2b_3  t2b_3  0  V = V(vdd) * (1 - (V(en) > 0.9 ? 1 : 0) * (V(s0) > 0.9 ? 1 : 0) * (V(s1) > 0.9 ? 1 : 0))
+Bsh_3   sh_3   0  V = V(vdd) * (1 - (V(en) > 0.9 ? 1 : 0) * (V(s0) > 0.9 ? 1 : 0) * (V(s1) > 0.9 ? 1 : 0))
+Bshb_3  shb_3  0  V = V(vdd) * (V(en) > 0.9 ? 1 : 0) * (V(s0) > 0.9 ? 1 : 0) * (V(s1) > 0.9 ? 1 : 0)
 .ends amux4

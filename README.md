@@ -44,7 +44,7 @@ The folders below hold the project.
 
 ## 4 Status
 
-The amux4, channel and tswitch cells pass DRC, LVS and extraction on SKY130, and their figures are in doc/amux4.rst, doc/channel.rst and doc/tswitch.rst. Every row of the amux4 specification is measured on the extracted block (section 7), and attempt 1 of the sizing study meets the supply and isolation rows. The size cases of the generators and their results are in doc/sizes.rst. The channel sizing study of step 6 (doc/studies/channel_sizing.rst) chose a switched-body channel on schematics, which stays inside the ron, leakage and supply limits there and misses charge, and its description is cells/sky130/amux4_switched.yaml. That channel is drawn as channel_switched, with its wells, body switches and rings (doc/channel.rst, section 8), and its extracted ron is held to the ron limit in the amux4 sign-off run. On its extraction the channel keeps its schematic's ron within 50 ohm and its leakage at 27 C within 0.1 pA, and its charge rises to about 100 fC with the input at VDD, because TG2 couples M to OUT (design review DR34). `make checks` runs the project's dummy and ring checks on every built cell. The ring check reads the net of every ring, so a switched well's body ring never counts as its guard. Every row of the specification that is not met or not built yet stands in signoff/pending with its reason, and doc/design_review.rst lists the faults found in the plan and what covers them.
+The amux4, channel and tswitch cells pass DRC, LVS and extraction on SKY130, and their figures are in doc/amux4.rst, doc/channel.rst and doc/tswitch.rst. Every row of the amux4 specification is measured on the extracted block (section 7), and attempt 1 of the sizing study meets the supply and isolation rows. The size cases of the generators and their results are in doc/sizes.rst. The channel sizing study (doc/studies/channel_sizing.rst) chose in attempt 4 a switched-body channel whose TG2 is split at a node G held by a MIM capacitor (design review DR46), with RC lines for TG1 and both halves of TG2, and its description is cells/sky130/amux4_switched.yaml. Its schematic figures at every corner are in section 13 of the study. The attempt 3 channel is drawn as channel_switched, with its wells, body switches and rings (doc/channel.rst, section 8), and its extracted ron is held to the ron limit in the amux4 sign-off run. On its extraction the channel keeps its schematic's ron within 50 ohm and its leakage at 27 C within 0.1 pA, and its charge rises to about 100 fC with the input at VDD, because TG2 couples M to OUT (design review DR34). `make checks` runs the project's dummy and ring checks on every built cell. The ring check reads the net of every ring, so a switched well's body ring never counts as its guard. Every row of the specification that is not met or not built yet stands in signoff/pending with its reason, and doc/design_review.rst lists the faults found in the plan and what covers them.
 
 ## 5 Cell descriptions
 
@@ -80,19 +80,20 @@ Each row of the amux4 specification is measured by one ngspice deck in benches/,
 
 | Deck | Prints | Conditions |
 |---|---|---|
-| ron.sp | ron_ohm per channel | closed channel, input swept from 0 to VDD, OUT 10 mV below |
+| ron.sp | ron_ohm per channel | closed channel, input stepped from 0 to VDD and back in transient staircases, OUT 10 mV below |
 | seq.sp | the sequencer's edge delays in ns | channel 0 closing, then the change to channel 1 |
 | leak.sp | leak_pa for each direction | EN low, inputs at one rail and OUT at the other, gmin 1e-15 S |
 | supply.sp | idd_na, and each state under its own name | every address, EN high and low, inputs at 0, VDD/2 and VDD |
 | qinj.sp | charge_fc, and each edge and level under its own name | 10 pF on OUT, select edges along a walk of every edge from every state |
 | ac.sp | iso_db, and bw_mhz per channel | 1 MHz through 1 kohm, and -3 dB into 10 pF at several levels and the Ron peak |
 | ronmm.sp | ron_delta_ohm | Ron of every channel at VDD/2, 30 mismatch samples at tt |
+| qinj_edge.sp | charge_fc of one edge | one select edge from the settled state before it, 10 pF on OUT |
 | ron_channel.sp | ron_ohm | channel_switched alone, lines held closed, input swept from 0 to VDD in three passes that narrow onto the peak |
 
-The kit's res_xhigh_po model has a body resistance that turns negative beyond about 7 V across it, so an operating point of the whole block can settle with a resistor node far outside the rails, most often when an open channel's input sits near VDD. The decks therefore check after every operating point that no series resistor carries more than 0.1 V. ron.sp, ac.sp and ronmm.sp keep the open channels' inputs at VDD/2 and reach each level by a DC sweep, and leak.sp and supply.sp, whose rows set every input to one level, accept a state only when two solvers that pass the check agree within 1 %. qinj.sp and supply.sp also bypass each series resistor while the operating point is found and remove the bypass smoothly over the first 30 ns of a transient, supply.sp reading each state at the end of 1 us, and both stop a transient as soon as an X node leaves the rails (doc/studies/channel_sizing.rst, section 12.4). qinj.sp prints the supply at the end of every slot as well. A deck that finds no such state stops with an error line, so the run gives no figure. Each deck's measurement is compared with hand figures on behavioural stand-ins in tests/test_*_bench.py. ron_channel.sp uses the same check on node X of the drawn channel, which carries a bare label for it.
+The kit's res_xhigh_po model has a body resistance that turns negative beyond about 7 V across it, so an operating point of the whole block can settle with a resistor node far outside the rails, most often when an open channel's input sits near VDD. The decks therefore check after every operating point that no series resistor carries more than 0.1 V. Each solve from scratch can land on such a state, because signoff runs ngspice in its hs mode, which solves every point of a DC sweep anew. ron.sp therefore reads each channel on two transient staircases, one climbing from 0 and one descending from VDD, each from an operating point with the series resistors bypassed, holds each level for 5 us and takes a reading only when the resistors, the gate lines and the reading have settled and both staircases agree within 1 %. ac.sp finds the Ron peak the same way, and leak.sp reaches each state by a transient as well. ronmm.sp keeps the open channels' inputs at VDD/2, and leak.sp and supply.sp, whose rows set every input to one level, accept a state only when two solvers that pass the check agree within 1 %. qinj.sp and supply.sp also bypass each series resistor while the operating point is found and remove the bypass smoothly over the first 30 ns of a transient, supply.sp reading each state at the end of 1 us, and both stop a transient as soon as an X node leaves the rails (doc/studies/channel_sizing.rst, section 12.4). qinj.sp prints the supply at the end of every slot as well. A deck that finds no such state stops with an error line, so the run gives no figure. Each deck's measurement is compared with hand figures on behavioural stand-ins in tests/test_*_bench.py. ron_channel.sp uses the same check on node X of the drawn channel, which carries a bare label for it.
 
 CI runs qinj.sp over the first 10 of its 27 slots (EN rising and falling at address 0, and the eight address changes with EN high) and ac.sp at 0, VDD/2 and VDD beside the Ron peak. The edges left out are the address changes with EN low, the EN edges at addresses 1 to 3, an EN pulse shorter than the closing sequence and an address change that returns while the new channel's TG2 lines move. qinj.sp also prints the lowest and highest level of the four M nodes in each edge's window. `make characterise` runs both over their full sweeps (all 27 slots, every tenth of VDD) on the extracted block, with results in build/characterise/.
 
 ## 8 Channel sizing study
 
-The channel of amux4 is sized on schematics before it is drawn (doc/studies/channel_sizing.rst). Each candidate is a description in studies/channel_sizing/candidates/ of the amux4_switched builder, named amux4 so that the benches take it unchanged, and is built into its own folder. studies/channel_sizing/channel_sky130.toml holds the candidates as schematic-only cells with the locked corners and rows, and `make study-channel CANDIDATE=NAME` runs the benches on the candidate's schematic with `signoff sim --schematic`. The variables CORNERS, BENCHES, JOBS and TAG choose what is run and where the results go (build/studies/channel_sizing/runs/). The study's copy of qinj.sp reads the four body lines of each channel as well and has 8 us slots, SLOTS sets how many of its 24 edges are read, FORM=sizing reads ron and ac on channel 0 alone, and SWEEP=down runs the ron and ac sweeps from VDD to 0. The study's own decks in studies/channel_sizing/benches/ split Ron into its parts (split.sp), read the settling of the switched wells (wells.sp) and time the TG2 lines (edges.sp), each with stand-in tests in tests/. By default the candidate's schematic is simulated with the parallel fingers of each device merged into one instance with m and mult (`embrik merge --kit sky130 SOURCE TARGET`, MERGE=no turns it off), which makes no difference at the corners and cuts a whole a4_lines run from about 2.7 GB to about 1.1 GB, so JOBS must still leave memory for every run at once. studies/channel_sizing/channel_drawn_sky130.toml runs the drawn channel alone, with ron_channel.sp and the study's one-channel leakage and charge decks (studies/channel_sizing/benches/leak_channel.sp and qinj_channel.sp, lines driven by ideal ramps), through `signoff sim`, on its schematic with `--schematic` or on its extraction without. The charge deck takes about 16 minutes a corner on one core on the extraction, because of its 23073 wiring resistors, and seconds on the schematic. Attempt 4's lines are compared on one channel by `make study-lines`, which runs studies/channel_sizing/benches/lines_fixed.sp and lines_paired.sp on the drawn channel's schematic with its dummies' gates moved to ports of their own (studies/channel_sizing/lines_sky130.toml), with SET taking parameter changes of the decks as NAME=VALUE pairs. Candidate a4_lines closes in about 4 us and opens in about 4.6 us, so its qinj runs use SLOT_US=12 (slots of 12 us, 8 by default), and DURING, PULSE and LEVELS set the two late qinj slots' times and the input levels read. METHOD and MAXSTEP set qinj's integration (trapezoidal with steps of at most 10 ns by default), and the whole-schematic runs of attempt 4 use METHOD=gear MAXSTEP=2n, because longer trapezoidal steps can land a series resistor on the kit's negative body (doc/studies/channel_sizing.rst, section 12.4). The study's power-up bench (studies/channel_sizing/benches/powerup.sp, bench powerup of channel_sky130.toml) ramps VDD with EN low and high and fails when a channel conducts before its sequence allows. None of this runs in CI.
+The channel of amux4 is sized on schematics before it is drawn (doc/studies/channel_sizing.rst). Each candidate is a description in studies/channel_sizing/candidates/ of the amux4_switched builder, named amux4 so that the benches take it unchanged, and is built into its own folder. studies/channel_sizing/channel_sky130.toml holds the candidates as schematic-only cells with the locked corners and rows, and `make study-channel CANDIDATE=NAME` runs the benches on the candidate's schematic with `signoff sim --schematic`. The variables CORNERS, BENCHES, JOBS and TAG choose what is run and where the results go (build/studies/channel_sizing/runs/). The study's copy of qinj.sp reads the four body lines of each channel as well and has 8 us slots, SLOTS sets how many of its 24 edges are read, FORM=sizing reads ron and ac on channel 0 alone. Every deck of a candidate's run carries a limiter across the body of each res_xhigh_po resistor (`embrik limiters NETLIST TARGET`), which carries nothing below 3 V and keeps the solvers off the kit model's false states (doc/studies/channel_sizing.rst, section 13.4). A candidate whose description names tg2a_n and tg2a_p has a split TG2, and the study reads its lines too. studies/channel_sizing/benches/stages.sp closes and opens channel 0 with EN and prints OUT's move at each line's crossing, and benches/qinj_edge.sp reads one select edge from the settled state before it, for the charge over mismatch (row charge_mismatch of channel_sky130.toml). The study's own decks in studies/channel_sizing/benches/ split Ron into its parts (split.sp), read the settling of the switched wells (wells.sp) and time the TG2 lines (edges.sp), each with stand-in tests in tests/. By default the candidate's schematic is simulated with the parallel fingers of each device merged into one instance with m and mult (`embrik merge --kit sky130 SOURCE TARGET`, MERGE=no turns it off), which makes no difference at the corners and cuts a whole a4_lines run from about 2.7 GB to about 1.1 GB, so JOBS must still leave memory for every run at once. studies/channel_sizing/channel_drawn_sky130.toml runs the drawn channel alone, with ron_channel.sp and the study's one-channel leakage and charge decks (studies/channel_sizing/benches/leak_channel.sp and qinj_channel.sp, lines driven by ideal ramps), through `signoff sim`, on its schematic with `--schematic` or on its extraction without. The charge deck takes about 16 minutes a corner on one core on the extraction, because of its 23073 wiring resistors, and seconds on the schematic. Attempt 4's lines are compared on one channel by `make study-lines`, which runs studies/channel_sizing/benches/lines_fixed.sp and lines_paired.sp on the drawn channel's schematic with its dummies' gates moved to ports of their own (studies/channel_sizing/lines_sky130.toml), with SET taking parameter changes of the decks as NAME=VALUE pairs, CHANNEL naming another channel description and COMP putting a MIM capacitor from OUT to T2. Candidate a4_lines closes in about 4 us and opens in about 4.6 us, so its qinj runs use SLOT_US=12 (slots of 12 us, 8 by default), and DURING, PULSE and LEVELS set the two late qinj slots' times and the input levels read. METHOD and MAXSTEP set qinj's integration (trapezoidal with steps of at most 10 ns by default), and the whole-schematic runs of attempt 4 use METHOD=gear MAXSTEP=2n, because longer trapezoidal steps can land a series resistor on the kit's negative body (doc/studies/channel_sizing.rst, section 12.4). The study's power-up bench (studies/channel_sizing/benches/powerup.sp, bench powerup of channel_sky130.toml) ramps VDD with EN low and high and fails when a channel conducts before its sequence allows. None of this runs in CI.
