@@ -93,6 +93,8 @@ study, with rail bodies, and it meets the isolation and supply rows only.
 The table gives the worst figure of every row at each corner, over every
 channel, direction, state, edge and input level that the row's bench
 reads. Leakage is read at 27 C at every corner and leakage_hot at 85 C.
+Charge and bandwidth are read with every input driven from an ideal
+source, and isolation through 1 kohm.
 
 ================  =========  ========  ========  ========  ========  ========  ========  ========  ========
 Row               Limit      tt        ss_cold   ss_hot    ff_hot    ff_cold   sf        fs        Status

@@ -1089,8 +1089,8 @@ corners with the limiters of section 13.4 (``make study-channel
 CANDIDATE=a4_split2`` with BENCHES and TAG as named below, on 2026-12-26).
 
 The charge of EN rising (a closing) and EN falling (an opening) at
-address 0 at the three levels is listed below, from stages.sp (run
-a4_split2-rows_stages), each as closing / opening.
+address 0 at the three levels from ideal sources is listed below, from
+stages.sp (run a4_split2-rows_stages), each as closing / opening.
 
 =========  ===================  ===================  ===================
 Corner     Input 0              Input VDD/2          Input VDD
@@ -1229,8 +1229,9 @@ bandwidth   5 MHz min      10.2 MHz by hand          ss_cold          estimate
 ==========  =============  ========================  ===============  ============
 
 Leakage has no figure at tt, supply none at ff_cold, sf and fs, whose
-runs were stopped for time, and the charge row's address changes were
-not read on this candidate (section 13.7).
+runs were stopped for time, and the charge row's address change from
+channel 0 to 1 fails at ss_cold with the inputs at VDD/2, while the
+other address changes were not read on this candidate (section 13.7).
 
 13.9 What remains
 -----------------
@@ -1244,6 +1245,6 @@ rails after TG2b opens, or holding TG2b's gate lines nearer their
 middle while the bodies move, would address it, and both are changes
 of the switching sequence that need the plan's review first. Elsewhere
 the margin on charge is 15 %, short of 20 %. Isolation, bandwidth, the
-address changes and leakage at tt are still to be read on this
+other address changes and leakage at tt are still to be read on this
 candidate, and the drawn split channel must show that G holds off the
 coupling of DR34 after extraction.
